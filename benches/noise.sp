@@ -1,0 +1,14 @@
+Kelvane noise figure at 2.44 GHz, after the bank trim
+.include lna_fixture.sp
+
+vdd vdd_s 0 {vdd}
+iref 0 iref 390u
+vemf emf 0 0
+
+.control
+noise v(port2) vtrim lin 1 2.44e9 2.44e9
+write noise.raw all
+ac lin 1 2.44e9 2.44e9
+write noise_ac.raw v(port2)
+.endc
+.end

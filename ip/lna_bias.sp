@@ -1,0 +1,46 @@
+* Current-mirror bias with a cascode replica
+*
+* IREF enters a replica of the input stage, six M1 units under a three-finger
+* M2 copy, whose top node is tied to the units' gates. M1 and its replica then
+* sit at the same V_DS, set by VC, and I(M1) = (100/6) IREF at every supply.
+* VB is the replica's gate voltage through a 100 MHz RC filter, which keeps the
+* reference's and the replica's noise off M1's gate.
+
+.subckt lna_bias IREF VB VC VBSF VDD VSS
+
+* M1 REPLICA: six units of the input device, dummies at both ends
+XM1R0 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R1 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R2 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R3 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R4 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R5 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XDM0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XDM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+
+* M2 REPLICA: 6/100 of M2, gate at VC like M2
+XM2R IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10.5 nf=3 ad=1.96 as=1.96 pd=7.0 ps=7.0
+
+* VB FILTER: 2 kohm into the 0.8 pF bypass
+XRF IREF VB VSS sky130_fd_pr__res_high_po W=0.35 L=1.2
+
+* PFET COPY: one M1 unit sinks about I(M1)/100 from the pfet diode. It is not
+* cascoded from VC, since VC itself comes from this copy and the loop would
+* then have a stable zero-current state.
+XMN6 P VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.98 as=0.98 pd=7.56 ps=7.56
+XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMP2 VC P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMP3 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=4 ad=2.18 as=3.26 pd=16.2 ps=24.3
+
+* VC DIODE: long and narrow so that VC sits about 0.35 V above M2's V_GS at tt,
+* which leaves M1 0.25 V of V_DS at ss_cold
+XMC VC VC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+
+* M4 REFERENCE: two fingers of the follower sink's 2 um / 0.5 um unit
+XM4R VBSF VBSF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* BYPASS
+XCB0 VB VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCB1 VC VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+XCB2 VBSF VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
+.ends lna_bias

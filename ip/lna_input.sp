@@ -1,0 +1,53 @@
+* Inductively degenerated cascode input stage
+*
+* M1 is biased at the gm3 null of the degenerated stage: the positive gm3 of
+* moderate inversion is cancelled by the second-order interaction through Ls,
+* so the in-band third-order term is set by bias, not by the size of the device.
+* M1 is 100 separate unit fingers so that each draws its own mismatch and the
+* replica in lna_bias is built from the same unit.
+
+* INPUT DEVICE ROW: ten unit fingers, W 3.5 um each
+* ad/as are half of a shared 0.28 um diffusion strip; pd/ps count both strip edges
+.subckt lna_m1_row D G S VSS
+XU0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+.ends lna_m1_row
+
+.subckt lna_input RFIN VB VC SRC D VDD VSS
+
+* DC BLOCK: 4 pF, eight times Cgs, so the match barely depends on it
+XCC0 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+XCC1 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+XCC2 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+XCC3 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+
+* GATE BIAS: about 12 kohm keeps its noise share near 0.1 dB
+XRB VB G VSS sky130_fd_pr__res_high_po W=0.35 L=12
+
+* M1: 100 x 3.5 um = 350 um, the power-constrained noise optimum 1/(3 w L Cox Rs)
+XR0 X G SRC VSS lna_m1_row
+XR1 X G SRC VSS lna_m1_row
+XR2 X G SRC VSS lna_m1_row
+XR3 X G SRC VSS lna_m1_row
+XR4 X G SRC VSS lna_m1_row
+XR5 X G SRC VSS lna_m1_row
+XR6 X G SRC VSS lna_m1_row
+XR7 X G SRC VSS lna_m1_row
+XR8 X G SRC VSS lna_m1_row
+XR9 X G SRC VSS lna_m1_row
+
+* CEX: gate-source MIM, 0.65 x Cgs; lowers wT so that Gm, not M1's size, sets the
+* drain current swing, which stays inside M1's bias up to the intercept
+XCEX G SRC sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2
+
+* M2 CASCODE: half of M1 (50 fingers of 3.5 um), gate at VC from the replica stack
+XM2 D VC X VSS sky130_fd_pr__nfet_01v8 L=0.15 W=175 nf=50 ad=24.5 as=25.5 pd=14 ps=21
+.ends lna_input

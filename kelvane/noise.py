@@ -1,0 +1,67 @@
+import argparse
+
+import numpy
+
+from kelvane import post
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+RESISTANCE = 50.0
+FREQUENCY = 2.44e9
+AGREEMENT = 0.01
+
+
+def power_density(plot, name):
+    # ngspice writes V/sqrt(Hz) ("voltage-density") unless the deck sets sqrnoise,
+    # which writes V^2/Hz ("voltage^2-density"); an input current source writes A
+    values = numpy.asarray(plot.vector(name), dtype=float)
+    kind = plot.types[name]
+    if kind == "voltage-density":
+        return values ** 2
+    if kind == "voltage^2-density":
+        return values
+    raise ValueError(f"{name} is '{kind}', not a voltage noise density "
+                     f"(is the input source a voltage source?)")
+
+
+def at_frequency(frequency, frequency_wanted, name):
+    frequency = numpy.asarray(frequency.real, dtype=float)
+    matches = numpy.flatnonzero(numpy.abs(frequency - frequency_wanted)
+                                <= 1e-6 * frequency_wanted)
+    if len(matches) != 1:
+        raise ValueError(f"{name} has {len(matches)} points at {frequency_wanted:.6g} Hz")
+    return matches[0]
+
+
+def noise_figure(noise_plot, ac_plot, frequency=FREQUENCY, resistance=RESISTANCE):
+    index = at_frequency(noise_plot.vector("frequency"), frequency, "noise plot")
+    output = power_density(noise_plot, "onoise_spectrum")[index]
+    referred = power_density(noise_plot, "inoise_spectrum")[index]
+    gain = numpy.abs(ac_plot.vector("v(port2)")[
+        at_frequency(ac_plot.vector("frequency"), frequency, "AC plot")])
+    if not (gain > 0 and numpy.isfinite(gain)):
+        raise ValueError(f"gain from the EMF to port2 is {gain}")
+    if not (output > 0 and referred > 0):
+        raise ValueError(f"noise densities are not positive: {output}, {referred}")
+    # ngspice refers onoise to its input source by its own gain; a mismatch means the
+    # AC run drove another source or read another node than the noise run
+    mismatch = referred / (output / gain ** 2) - 1
+    if abs(mismatch) > AGREEMENT:
+        raise ValueError(f"inoise and onoise/|gain|^2 differ by {100 * mismatch:.2f} %")
+    factor = 1 + output / (4 * BOLTZMANN * T0 * resistance * gain ** 2)
+    return 10 * numpy.log10(factor)
+
+
+def compute(frequency):
+    folder = post.run_folder()
+    noise_plot = post.load(folder, "noise.raw", "frequency", "onoise_spectrum",
+                           "inoise_spectrum")
+    ac_plot = post.load(folder, "noise_ac.raw", "frequency", "v(port2)")
+    return [("nf_db", float(noise_figure(noise_plot, ac_plot, frequency)))]
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(prog="kelvane.noise")
+    parser.add_argument("--f0", type=float, default=FREQUENCY)
+    arguments = parser.parse_args()
+    post.main("kelvane.noise", lambda: compute(arguments.f0))

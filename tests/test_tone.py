@@ -1,0 +1,160 @@
+import numpy
+import pytest
+
+from kelvane import tone
+from spice import CASES, deck, failed, figures, post, simulate
+
+F0 = 2.44e9
+T0 = 1e-9
+STEPS = 36
+CYCLES = 8
+SETTLE = 2
+POWERS = -45.0 + numpy.arange(STEPS)
+AMPLITUDES = numpy.sqrt(8 * 50 * 1e-3 * 10 ** (POWERS / 10))
+
+
+def dbm(amplitude2):
+    return 10 * numpy.log10(amplitude2 / (8 * 50) / 1e-3)
+
+
+def cubic(a1, iip3_dbm, sign=-1):
+    # y = a1 x + a3 x^3 with A_iip3^2 = 4/3 |a1/a3|
+    a3 = sign * 4 / 3 * abs(a1) / (8 * 50 * 1e-3 * 10 ** (iip3_dbm / 10))
+    return lambda x: a1 * x + numpy.sign(a1) * a3 * x ** 3
+
+
+def ladder(amplifier, points_per_cycle=40, first=0, steps=STEPS):
+    # the stepped EMF on a jittered, uneven time grid as a transient gives it
+    stop = T0 + steps * CYCLES / F0
+    count = int(stop * F0 * points_per_cycle)
+    time = numpy.linspace(0, stop, count)
+    jitter = 0.3 * (time[1] - time[0]) * numpy.sin(0.7 * numpy.arange(count))
+    time[1:-1] += jitter[1:-1]
+    step = numpy.clip(numpy.floor((time - T0) * F0 / CYCLES), 0, steps - 1).astype(int)
+    emf = AMPLITUDES[first + step] * numpy.sin(2 * numpy.pi * F0 * time + 0.4)
+    return time, emf, amplifier(emf)
+
+
+def fit(amplifier, **options):
+    time, emf, port2 = ladder(amplifier, **options)
+    return tone.fit_waveform(time, emf, port2, F0, T0, options.get("steps", STEPS),
+                             CYCLES, SETTLE)
+
+
+def test_cubic():
+    result = fit(cubic(2.0, -5))
+    assert result["iip3_dbm"] == pytest.approx(-5, abs=0.05)
+    assert result["iip3_sign"] == -1
+    # |1 - A^2/A_iip3^2| = -1 dB at A^2/A_iip3^2 = 1 - 10^(-1/20)
+    assert result["p1db_dbm"] == pytest.approx(-5 + 10 * numpy.log10(1 - 10 ** -0.05),
+                                               abs=0.1)
+    assert result["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
+    assert result["iip3_steps"] == 13
+
+
+def test_intercept_follows_a3_and_gain_follows_a1():
+    base = fit(cubic(2.0, -5))
+    double_gain = fit(cubic(4.0, -5))
+    assert double_gain["a1_db"] - base["a1_db"] == pytest.approx(6.0206, abs=0.01)
+    assert double_gain["iip3_dbm"] == pytest.approx(base["iip3_dbm"], abs=0.01)
+    # twice a3 at the same a1 halves A_iip3^2
+    double_a3 = fit(cubic(2.0, -5 - 10 * numpy.log10(2)))
+    assert base["iip3_dbm"] - double_a3["iip3_dbm"] == pytest.approx(3.0103, abs=0.05)
+
+
+def test_inverting_amplifier_reads_the_same():
+    result = fit(cubic(-2.0, -5))
+    assert result["iip3_dbm"] == pytest.approx(-5, abs=0.05)
+    assert result["iip3_sign"] == -1
+    assert result["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
+
+
+def test_cubic_with_hard_clip_above_compression():
+    amplifier = cubic(2.0, -5)
+    result = fit(lambda x: numpy.clip(amplifier(x), -0.2, 0.2))
+    assert result["iip3_dbm"] == pytest.approx(-5, abs=0.3)
+    assert result["iip3_sign"] == -1
+
+
+def test_expansive_cubic_then_clip():
+    amplifier = cubic(2.0, -5, sign=+1)
+    result = fit(lambda x: numpy.clip(amplifier(x), -0.29, 0.29))
+    assert result["iip3_dbm"] == pytest.approx(-5, abs=0.3)
+    assert result["iip3_sign"] == 1
+    assert result["p1db_dbm"] > -12
+
+
+@pytest.mark.parametrize("swing", [0.1, 0.2])
+def test_tanh(swing):
+    # v tanh(x/v) = x - x^3/(3 v^2) + ..., so A_iip3 = 2 v
+    result = fit(lambda x: 2.0 * swing * numpy.tanh(x / swing))
+    assert result["iip3_dbm"] == pytest.approx(dbm(4 * swing ** 2), abs=0.3)
+    assert result["iip3_sign"] == -1
+
+
+def test_quadrature_a3_counts():
+    # G = a1 [1 - (1 + j 1.73) p]: |c| A^2 = 1 at p = 1/|1 + j 1.73|, not at p = 1
+    reference = -5.0
+    gains = 2.0 * (1 - (1 + 1.73j) * 10 ** ((POWERS - reference) / 10))
+    result = tone.fit(POWERS, gains)
+    expected = reference - 10 * numpy.log10(abs(1 + 1.73j))
+    assert result["iip3_dbm"] == pytest.approx(expected, abs=0.3)
+    assert abs(result["iip3_dbm"] - reference) > 2.5
+    assert result["iip3_sign"] == -1
+
+
+def test_deviation_growing_2_db_per_db_fails():
+    gains = 2.0 * (1 - (10 ** ((POWERS + 8) / 10)) ** 2)
+    with pytest.raises(tone.FitError, match="per dB"):
+        tone.fit(POWERS, gains)
+
+
+def test_ladder_that_never_compresses_fails():
+    with pytest.raises(tone.FitError, match="never falls 1 dB"):
+        fit(cubic(2.0, 5))
+
+
+def test_ladder_that_starts_compressed_fails():
+    with pytest.raises(tone.FitError, match="within 0.01 dB"):
+        fit(cubic(2.0, -5), first=20, steps=16)
+
+
+def test_window_with_too_few_time_steps_fails():
+    with pytest.raises(ValueError, match="time steps"):
+        fit(cubic(2.0, -5), points_per_cycle=8)
+
+
+@pytest.fixture(scope="module")
+def bench(tmp_path_factory):
+    return simulate((CASES / "tone_cubic.sp").read_text(), tmp_path_factory.mktemp("tone"))
+
+
+def arguments(steps=STEPS):
+    return ["--f0", F0, "--t0", T0, "--steps", steps, "--cycles", CYCLES, "--settle", SETTLE]
+
+
+def test_post_on_cubic_bench(bench):
+    values = figures(post("kelvane.tone", bench, *arguments()))
+    assert list(values) == ["iip3_dbm", "iip3_sign", "p1db_dbm", "a1_db", "iip3_steps"]
+    assert values["iip3_dbm"] == pytest.approx(-5, abs=0.05)
+    assert values["iip3_sign"] == -1
+    assert values["p1db_dbm"] == pytest.approx(-5 + 10 * numpy.log10(1 - 10 ** -0.05),
+                                               abs=0.1)
+    assert values["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
+    assert values["iip3_steps"] == 13
+
+
+def test_post_on_expansive_bench(tmp_path):
+    text = deck("tone_cubic.sp", iip3_dbm=-10).replace("- alpha*", "+ alpha*")
+    # past +1 dB of expansion the amplifier clips at 0.4 V inside its 50 ohm
+    text = text.replace("bamplifier inner 0 v = gain*(",
+                        "bamplifier inner 0 v = min(max(gain*(")
+    text = text.replace("v(port1)*v(port1)*v(port1))",
+                        "v(port1)*v(port1)*v(port1)), -0.4), 0.4)")
+    values = figures(post("kelvane.tone", simulate(text, tmp_path), *arguments()))
+    assert values["iip3_sign"] == 1
+    assert values["iip3_dbm"] == pytest.approx(-10, abs=0.1)
+
+
+def test_post_with_more_steps_than_the_transient_fails(bench):
+    assert failed(post("kelvane.tone", bench, *arguments(steps=40)))
