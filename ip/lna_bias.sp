@@ -9,14 +9,19 @@
 .subckt lna_bias IREF VB VC VBSF VDD VSS
 
 * M1 REPLICA: six units of the input device, dummies at both ends
-XM1R0 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XM1R1 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XM1R2 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XM1R3 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XM1R4 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XM1R5 Y IREF VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R0 Y IREF YS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R1 Y IREF YS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R2 Y IREF YS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R3 Y IREF YS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R4 Y IREF YS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XM1R5 Y IREF YS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
 XDM0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
 XDM1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+
+* REPLICA SOURCE: M1's source path (coil and route, 1.05 ohm) scaled by 100/6 is
+* 17.5 ohm; 8.4 ohm of it is left in, since M2's DIBL at 1.4 V of V_DS raises M1's
+* V_DS about 40 mV above the replica's. I(M1)/(100/6 IREF) is then centred on 1.
+XRS YS VSS sky130_fd_pr__res_generic_po W=2 L=0.35
 
 * M2 REPLICA: 6/100 of M2, gate at VC like M2
 XM2R IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10.5 nf=3 ad=1.96 as=1.96 pd=7.0 ps=7.0
@@ -24,11 +29,13 @@ XM2R IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10.5 nf=3 ad=1.96 as=1.96 pd
 * VB FILTER: 2 kohm into the 0.8 pF bypass
 XRF IREF VB VSS sky130_fd_pr__res_high_po W=0.35 L=1.2
 
-* PFET COPY: one M1 unit sinks about I(M1)/100 from the pfet diode. It is not
-* cascoded from VC, since VC itself comes from this copy and the loop would
+* PFET COPY: two M1 units sink about I(M1)/50 from the pfet diode; two separate
+* units halve the copy's mismatch, which the follower's current inherits. The
+* copy is not cascoded from VC, since VC itself comes from it and the loop would
 * then have a stable zero-current state.
-XMN6 P VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.98 as=0.98 pd=7.56 ps=7.56
-XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMN6A P VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.98 as=0.98 pd=7.56 ps=7.56
+XMN6B P VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.98 as=0.98 pd=7.56 ps=7.56
+XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 XMP2 VC P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMP3 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=4 ad=2.18 as=3.26 pd=16.2 ps=24.3
 

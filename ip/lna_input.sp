@@ -1,8 +1,10 @@
 * Inductively degenerated cascode input stage
 *
-* M1 is biased at the gm3 null of the degenerated stage: the positive gm3 of
-* moderate inversion is cancelled by the second-order interaction through Ls,
-* so the in-band third-order term is set by bias, not by the size of the device.
+* The intercept is set by a gate-source MIM (Cex) added to the noise-optimal M1.
+* Cex lowers wT, and with it the matched stage's Gm (45 mS), so that the drain
+* current swing stays inside M1's 6.4 mA bias up to the intercept, while W keeps
+* the value 1/(3 w L Cox Rs) and Ls and Lg keep the 50 ohm match. M1 runs on the
+* compressive side of its gm3 null (benches/blk_gm3.sp).
 * M1 is 100 separate unit fingers so that each draws its own mismatch and the
 * replica in lna_bias is built from the same unit.
 
@@ -23,7 +25,7 @@ XU9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 
 
 .subckt lna_input RFIN VB VC SRC D VDD VSS
 
-* DC BLOCK: 4 pF, eight times Cgs, so the match barely depends on it
+* DC BLOCK: 4 pF, seven times Cgs, so the match barely depends on it
 XCC0 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 XCC1 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 XCC2 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
@@ -44,8 +46,7 @@ XR7 X G SRC VSS lna_m1_row
 XR8 X G SRC VSS lna_m1_row
 XR9 X G SRC VSS lna_m1_row
 
-* CEX: gate-source MIM, 0.65 x Cgs; lowers wT so that Gm, not M1's size, sets the
-* drain current swing, which stays inside M1's bias up to the intercept
+* CEX: 0.17 pF gate to source, a third of Cgs
 XCEX G SRC sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2
 
 * M2 CASCODE: half of M1 (50 fingers of 3.5 um), gate at VC from the replica stack

@@ -1,0 +1,47 @@
+# Kelvane LNA
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG = signoff/lna.toml
+BENCHES = sp noise tone func
+BLOCKS = blk_mirror blk_gm3 blk_tank
+CORNERS = tt ss_hot ss_cold ff_cold
+DATE := $(shell date -u +%Y-%m-%d)
+
+.PHONY: all typical results test pytest signoff blocks twotone clean
+
+all: results
+
+# TYPICAL CORNER: every RF bench once, then the results table
+typical:
+	for bench in $(BENCHES); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
+	done
+
+results: typical
+	$(PYTHON) -m kelvane.results --date $(DATE) --corner tt build/typical/*/spec/values.csv > build/results_tt.md
+	cat build/results_tt.md
+
+# CI
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+# DESIGN AIDS: block benches at the four corners
+blocks:
+	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/blocks/$$bench.$$corner || exit 1; \
+	done; done
+
+# TWO TONES: 2.440 and 2.450 GHz at the typical corner
+twotone:
+	$(SIGNOFF) sim $(CONFIG) twotone --corner tt --samples 0 --out build/twotone
+
+clean:
+	rm -rf build
