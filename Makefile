@@ -18,7 +18,7 @@ typical:
 	done
 
 results: typical
-	$(PYTHON) -m kelvane.results --date $(DATE) --corner tt build/typical/*/spec/values.csv > build/results_tt.md
+	$(PYTHON) -m kelvane.results --run "make results on $(DATE)" --corners tt build/typical/*/spec/values.csv > build/results_tt.md
 	cat build/results_tt.md
 
 # CI

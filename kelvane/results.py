@@ -2,36 +2,50 @@ import argparse
 import csv
 import sys
 
+REQUIRED = {"row", "where", "value", "unit", "netlist"}
 
-def rows(paths, corner):
+
+def read(paths):
     found = []
     for path in paths:
         with open(path, newline="") as handle:
             reader = csv.DictReader(handle)
-            if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
+            if reader.fieldnames is None or not REQUIRED <= set(reader.fieldnames):
                 raise ValueError(f"{path}: not a signoff values table")
-            found += [row for row in reader if row["where"] == corner]
-    if not found:
-        raise ValueError(f"no figure at {corner} in {', '.join(paths)}")
+            found += list(reader)
     return found
+
+
+def table(found, corners):
+    # one line a row, one column a corner; mismatch samples are left to signoff's own table
+    rows = {}
+    for entry in found:
+        if entry["where"] in corners:
+            rows.setdefault(entry["row"], {})[entry["where"]] = entry
+    if not rows:
+        raise ValueError(f"no figure at {', '.join(corners)}")
+    lines = ["| row | unit | netlist | " + " | ".join(corners) + " |",
+             "|---|---|---|" + "---|" * len(corners)]
+    for name, cells in rows.items():
+        first = next(iter(cells.values()))
+        values = [cells[corner]["value"] if corner in cells else "" for corner in corners]
+        lines.append(f"| {name} | {first['unit']} | {first['netlist']} | " + " | ".join(values) + " |")
+    return lines
 
 
 def main():
     parser = argparse.ArgumentParser(prog="kelvane.results")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--date", required=True)
+    parser.add_argument("--corners", default="tt")
+    parser.add_argument("--run", required=True, help="the command and date that made the tables")
     parser.add_argument("tables", nargs="+")
     arguments = parser.parse_args()
     try:
-        found = rows(arguments.tables, arguments.corner)
+        lines = table(read(arguments.tables), arguments.corners.split(","))
     except (OSError, ValueError) as error:
         print(f"kelvane.results: {error}", file=sys.stderr)
         sys.exit(1)
-    print(f"Figures at {arguments.corner}, from `make results` on {arguments.date}\n")
-    print("| row | value | unit | netlist |")
-    print("|---|---|---|---|")
-    for row in found:
-        print(f"| {row['row']} | {row['value']} | {row['unit']} | {row['netlist']} |")
+    print(f"Figures from {arguments.run}\n")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":
