@@ -7,7 +7,7 @@ BLOCKS = blk_mirror blk_gm3 blk_tank
 CORNERS = tt ss_hot ss_cold ff_cold
 DATE := $(shell date -u +%Y-%m-%d)
 
-.PHONY: all typical results test pytest signoff blocks twotone clean
+.PHONY: all typical results test pytest signoff pending blocks twotone clean
 
 all: results
 
@@ -22,7 +22,7 @@ results: typical
 	cat build/results_tt.md
 
 # CI
-test: pytest signoff
+test: pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -32,6 +32,10 @@ signoff:
 	  case $$config in *.limits.toml) continue;; esac; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -v -E '^\s*(#|$$)' signoff/pending
 
 # DESIGN AIDS: block benches at the four corners
 blocks:

@@ -26,9 +26,17 @@ Each entry is a failure met while designing, with its cause and the fix.
   against a 60 ohm load) S21 lost about 0.9 dB, and more at the lower bank codes. Fix: 25 pF.
 - **The bank switches cost gain.** With 30 and 60 um switches, code 2 lost 0.2 dB against the
   larger switches. Fix: 60 and 120 um (the off-state capacitance is 3 % of the tank's).
-- **The trim always chose code 0.** The tank resonated below the band at every code. Fix: the
-  fixed MIM cut to 2.5 pF and the bank steps raised to 0.3 and 0.6 pF, so the trim takes
-  code 2 at tt, 0 at ss_cold and ff_cold (high MIM) and 3 at ss_hot (low MIM).
+- **The trim always chose code 0.** The tank resonated below the band at every code. Fix: less
+  fixed capacitance, so the middle of the bank sits at 2.44 GHz at tt.
+- **The bank covered only +-6 %.** The tank bench read 0.3 and 0.6 pF steps as 4 % each, and
+  at ss_hot even the top code sat at 2.54 GHz. Fix: 0.6 and 1.2 pF with switches of 120 and
+  240 um and 2.3 pF fixed. The four codes now span 21 to 22 % in 7 % steps, and the trim takes
+  code 1 at tt, 2 at ss_hot and 0 at the cold corners.
+- **The mirror copied 5 to 6 % low at the slow corners.** The source coil's series loss and the
+  source route (1.05 ohm) drop 6.5 mV under M1 that the replica did not see, and M2's DIBL at
+  1.4 V of V_DS lifts M1's V_DS 30 to 60 mV above its replica's, which pulls the other way.
+  Fix: 8.4 ohm of res_generic_po under the replica's sources, about half of the scaled 17.5 ohm.
+  I(M1)/(100/6 IREF) now reads 0.979 to 1.030 over the corners.
 
 ## Benches and measurement code
 
