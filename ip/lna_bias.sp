@@ -2,7 +2,8 @@
 *
 * IREF enters a replica of the input stage, six M1 units under a three-finger
 * M2 copy, whose top node is tied to the units' gates. M1 and its replica then
-* sit at the same V_DS, set by VC, and I(M1) = (100/6) IREF at every supply.
+* sit at nearly the same V_DS, set by VC, and I(M1) stays within 3 % of
+* (100/6) IREF over the corners.
 * VB is the replica's gate voltage through a 100 MHz RC filter, which keeps the
 * reference's and the replica's noise off M1's gate.
 
@@ -39,7 +40,7 @@ XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.32 as=3.48 pd=17.1
 XMP2 VC P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMP3 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=4 ad=2.18 as=3.26 pd=16.2 ps=24.3
 
-* VC DIODE: long and narrow so that VC sits about 0.35 V above M2's V_GS at tt,
+* VC DIODE: long and narrow so that VC sits about 0.39 V above M2's V_GS at tt,
 * which leaves M1 0.25 V of V_DS at ss_cold
 XMC VC VC VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1.3 nf=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
 

@@ -31,7 +31,7 @@ XCC1 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 XCC2 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 XCC3 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 
-* GATE BIAS: about 12 kohm keeps its noise share near 0.1 dB
+* GATE BIAS: about 12 kohm, so its noise share stays within the 0.1-0.2 dB budgeted
 XRB VB G VSS sky130_fd_pr__res_high_po W=0.35 L=12
 
 * M1: 100 x 3.5 um = 350 um, the power-constrained noise optimum 1/(3 w L Cox Rs)

@@ -12,14 +12,14 @@ XRL1 TANK VDD VSS sky130_fd_pr__res_high_po W=5.73 L=5.0
 XRL2 TANK VDD VSS sky130_fd_pr__res_high_po W=5.73 L=5.0
 XRL3 TANK VDD VSS sky130_fd_pr__res_high_po W=5.73 L=5.0
 
-* FIXED CAPACITANCE: 2.3 pF, which with the devices' and the off bank's 0.5 pF puts
-* code 0 at +11 % of 2.44 GHz at tt
+* FIXED CAPACITANCE: 2.3 pF; with the devices' and the off bank's 0.5 pF the codes
+* sit at 2.75, 2.52, 2.35 and 2.22 GHz at tt
 XCF0 TANK VDD sky130_fd_pr__cap_mim_m3_1 W=24.0 L=24.0
 XCF1 TANK VDD sky130_fd_pr__cap_mim_m3_1 W=24.0 L=24.0
 
-* BIT 0: 0.6 pF, a 7 % step of the centre, so the four codes span +-11 %; switch Ron
-* about 3.5 ohm (switched Q 20); off, the weak pfet holds N0 at VDD so the swing
-* never forward-biases the switch's junction
+* BIT 0: 0.6 pF, a 7 % step of the centre; switch Ron 6.4 ohm at tt (switched Q
+* about 17); off, the weak pfet holds N0 at VDD so the swing never forward-biases
+* the switch's junction
 XCB0 TANK N0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 XSW0 N0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=16.8 as=18.2 pd=74.4 ps=81.2
 XPU0 N0 B0 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
