@@ -11,8 +11,9 @@ The main figure is the input-referred IP3, at least -10 dBm at the worst corner.
 design apart is a gate-source MIM (Cex) added to the noise-optimal input device. Cex lowers wT and
 with it the matched stage's transconductance (45 mS), so M1's drain current swing stays inside its
 6.4 mA bias up to the intercept. The device keeps W = 1/(3 w L Cox Rs) = 350 um and the coils
-keep the 50 ohm match. The first cut without Cex read -8 dBm at tt; with it the worst corner
-reads -4.8 dBm (docs/design-notes.md). `benches/blk_gm3.sp` shows M1 on the compressive side of
+keep the 50 ohm match. The first cut without Cex read about -8 dBm at tt (a scratch stepped-tone run on
+2026-12-25, schematic); with it the worst corner reads -4.8 dBm in the results below
+(docs/design-notes.md). `benches/blk_gm3.sp` shows M1 on the compressive side of
 its gm3 null at each corner.
 
 ## Block diagram

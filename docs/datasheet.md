@@ -55,7 +55,7 @@ reaches 13.0 dB at ff_cold, so the mixer must reach the IIP3 below at each corne
 ## Bias and start-up
 
 The reference current enters a cascode replica of the input stage, so M1 carries (100/6) IREF at
-its own V_DS. The block bench `benches/blk_mirror.sp` (`make blocks`, 2026-12-25) reads
+its own V_DS. The block bench `benches/blk_mirror.sp` (run as above, 2026-12-25, schematic) reads
 I(M1)/(100/6 IREF) between 0.979 and 1.030 over the four corners and the follower's sink ratio
 between 0.974 and 0.995. The bias has no self-biased loop that can rest at zero current: IREF
 pulls VB up until the replica conducts. The whole-circuit transient (`benches/func.sp`) ramps the
@@ -63,7 +63,8 @@ supply in 100 ns and the reference from 50 to 150 ns, and amplifies at every cor
 
 ## Block benches
 
-From `make blocks` on 2026-12-25, schematic. These are design aids and gate nothing.
+From the block benches on 2026-12-25, schematic: `signoff sim signoff/lna.toml BENCH --corner
+CORNER --samples 0`, the commands that `make blocks` runs, one corner at a time. These are design aids and gate nothing.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|

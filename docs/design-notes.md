@@ -1,6 +1,11 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. The circuit figures are
+schematic, from `signoff sim signoff/lna.toml BENCH --corner CORNER` runs on 2026-12-25 on the
+circuit as it then stood. The first-cut IIP3 and compression figures came from a scratch
+stepped-tone deck read by a scratch script, neither of which is kept; the later ones from
+benches/tone.sp and kelvane.tone. The figures on the measurement code come from the ideal-element
+test decks in tests/cases/.
 
 ## Circuit
 

@@ -9,7 +9,7 @@ the row names another run.
 
 | finding | case | severity | fix | covered by | status |
 |---|---|---|---|---|---|
-| DR-1 | the diode replica copies at V_DS = V_GS while M1 sits 0.2-0.7 V higher, so the supply current reaches 14.7 mA | binding row | cascode replica in lna_bias (six M1 units under an M2 copy gated at VC), M4 and M4R at L = 0.5 um, replica source resistor for M1's source path | `make blocks` (blk_mirror): I(M1)/(100/6 IREF) 0.979-1.030 and I(M4)/(40 I(M4R)) 0.974-0.995 over the four corners; rows idd (11.83 mA) and idd_mismatch (11.13-12.88 mA) | met on the schematic |
+| DR-1 | the diode replica copies at V_DS = V_GS while M1 sits 0.2-0.7 V higher, so the supply current reaches 14.7 mA | binding row | cascode replica in lna_bias (six M1 units under an M2 copy gated at VC), M4 and M4R at L = 0.5 um, replica source resistor for M1's source path | blk_mirror (`signoff sim`, 2026-12-25, schematic): I(M1)/(100/6 IREF) 0.979-1.030 and I(M4)/(40 I(M4R)) 0.974-0.995 over the four corners; rows idd (11.83 mA) and idd_mismatch (11.13-12.88 mA) | met on the schematic |
 | DR-2 | one fit over the whole tone sweep reads clipping as intercept | binding row | a1 from steps under 0.01 dB, a3 from the 0.05-1 dB window with the 1 dB/dB slope check, P1dB from the first 1 dB drop | tests/test_tone.py: cubic, cubic with a clip, expansive cubic with a clip and tanh, each within 0.3 dB; a failing slope fails | done |
 | DR-3 | the tank's LC loop closed through the VDD decoupling, moving the centre 5-12 % | binding row | RL and the fixed MIM return to VDD with Ld; only the bank returns to VSS, beside 25 pF of decoupling (14 times the bank) | blk_tank: centres per code and corner; the trim takes code 1 at tt | met on the schematic |
 | DR-4 | the locked corners paired slow devices with high poly, hiding the gain loss | binding row | corners relocked (ss_hot with low poly and MIM); S21 aimed at 9 dB or more at ss_hot | rows s21 (9.05 dB at ss_hot) and nf (3.98 dB at ss_hot) | met on the schematic; the S21 budget term by term waits for the model bench's block simulations (signoff/pending: model) |
