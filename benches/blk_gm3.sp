@@ -1,73 +1,73 @@
 Kelvane block bench: the input device's gm3 against bias
 *
-* 1. The whole LNA at its operating point (fixture supply, 390 uA reference,
-*    50 ohm ports) gives M1's V_DS and V_GS.
-* 2. A copy of M1's array, ten lna_m1_row of lna_input.sp (100 units, 350 um),
-*    held at that V_DS with its source grounded, gate swept in DC:
+* 1. The whole LNA in the bench fixture (trimmed code, 390 uA reference, 50 ohm
+*    ports) gives M1's V_DS and V_GS.
+* 2. A second lna_input as the copy of M1's array (100 units, 350 um, in the rows
+*    lna_input instantiates), its internal drain X held at that V_DS and its
+*    gate G swept in DC, source grounded; M2 sits at V_DS = 0 and carries nothing.
 *    gm = dI/dV, gm3 = d3I/dV3 (the third derivative, six times the Taylor
 *    coefficient), at the operating V_GS and at the gm3 null, with the current
 *    densities in uA/um. vip3 = sqrt(8 gm/|gm3|) is the device's own intercept,
 *    gate-source peak volts (budget: above 0.45 V at every corner).
-* 3. The degenerated stage: lna_input with the source route and coil of
-*    ip/lna.sp (keep in step), VB, VC and the drain held at the whole circuit's
-*    operating levels, RFIN driven by two ideal tones of 25 mV (2.44 and
-*    2.48 GHz, one 25 ns period of their 40 MHz spacing after 5 ns). From the
-*    drain current's DFT: Gm = I(f1)/a and gm3 = 8 I(IM3)/a^3 (comparable with
-*    the DC third derivative), signed by the IM3 phase against the fundamental,
-*    the mean of both products; at seven VB from 150 mV below the operating VB
-*    to 30 mV above, with the sign change of gm3 interpolated as the null.
+* 3. The degenerated stage: a third lna_input on the source route and coil of
+*    ip/lna.sp, VB, VC and the drain held at the whole circuit's operating
+*    levels, RFIN driven by two ideal tones of 25 mV (2.44 and 2.48 GHz, one
+*    25 ns period of their 40 MHz spacing after 5 ns). From the drain current's
+*    DFT: Gm = I(f1)/a and gm3 = 8 I(IM3)/a^3 (comparable with the DC third
+*    derivative), signed by the IM3 phase against the fundamental, the mean of
+*    both products; at seven VB from 150 mV below the operating VB to 30 mV
+*    above, with the sign change of gm3 interpolated as the null. The route's L
+*    and R are taken from xdut's LSRC and RSRC before the runs, and the coil's L
+*    is checked against xdut's XLS, so the copy cannot drift from ip/lna.sp.
 *    Cubic regime checked at tt: IM3 grows 8.0x from 25 to 50 mV.
 * The array's source is grounded while M1's sits on SRC (about 6.5 mV), so the
 * array draws about 1 % more than M1 at the same V_GS. About 4 minutes a corner.
-.include ../ip/lna.sp
+.include lna_fixture.sp
 
-* WHOLE CIRCUIT, AS THE FIXTURE
 vdd vdd_s 0 {vdd}
-rsup vdd_s vdd_l 1
-lsup vdd_l vdd 1n
-vb0 b0s 0 {vdd}
-rb0 b0s b0 1k
-vb1 b1s 0 0
-rb1 b1s b1 1k
 iref 0 iref 390u
-rref iref 0 1Meg
-rp1 port1 0 50
-xdut port1 out iref b0 b1 vdd 0 lna
-cmix out 0 150f
-cblk out port2 1n
-rp2 port2 0 50
+vemf emf 0 0
 
-* M1 ARRAY COPY: 100 units of 3.5 um, drain held by vdt, gate by vgt
-vgt g_arr 0 0.8
-vdt d_arr 0 0.3
-xa0 d_arr g_arr 0 0 lna_m1_row
-xa1 d_arr g_arr 0 0 lna_m1_row
-xa2 d_arr g_arr 0 0 lna_m1_row
-xa3 d_arr g_arr 0 0 lna_m1_row
-xa4 d_arr g_arr 0 0 lna_m1_row
-xa5 d_arr g_arr 0 0 lna_m1_row
-xa6 d_arr g_arr 0 0 lna_m1_row
-xa7 d_arr g_arr 0 0 lna_m1_row
-xa8 d_arr g_arr 0 0 lna_m1_row
-xa9 d_arr g_arr 0 0 lna_m1_row
+* M1 ARRAY COPY: drain and gate held on lna_input's own nodes
+xa 0 vb_a 0 0 d_a vdd_s 0 lna_input
+vgt xa.g 0 0.8
+vdt xa.x 0 0.3
+* M2 at V_DS = 0
+vdm d_a xa.x 0
 
-* DEGENERATED STAGE: lna_input with the source route and coil of ip/lna.sp,
-* its gate driven through Cc by two ideal tones, drain at an AC ground
+* DEGENERATED STAGE: gate driven through Cc by two ideal tones, drain at an AC ground
 .param at=0.025
 vbt vb_t 0 0.84
 vct vc_t 0 1.3
-vdd_t vdd_t 0 {vdd}
 vdr d_t 0 1.77
 v1 rf_t n1 dc 0 sin(0 {at} 2.44e9)
 v2 n1 0 dc 0 sin(0 {at} 2.48e9)
-xst rf_t vb_t vc_t src_t d_t vdd_t 0 lna_input
-lsrc_t src_t srcr_t 80p
-rsrc_t srcr_t srcb_t 0.3
+xst rf_t vb_t vc_t src_t d_t vdd_s 0 lna_input
+* source route: L and R set from xdut's LSRC and RSRC in the control section
+lsrc_t src_t srcr_t 1p
+rsrc_t srcr_t srcb_t 1
+* source coil: as XLS, checked in the control section
 xls_t srcb_t 0 lna_coil l=0.5n
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
+* SOURCE ROUTE AND COIL OF ip/lna.sp
+let lsrc_v = @l.xdut.lsrc[inductance]
+let rsrc_v = @r.xdut.rsrc[resistance]
+alter lsrc_t = $&lsrc_v
+alter rsrc_t = $&rsrc_v
+if @l.xls_t.l1[inductance] <> @l.xdut.xls.l1[inductance]
+  echo error: the source coil of the stage differs from XLS in ip/lna.sp
+  quit 1
+end
+let lsrc_ph = 1e12*@lsrc_t[inductance]
+let rsrc_ohm = @rsrc_t[resistance]
+let ls_nh = 1e9*@l.xls_t.l1[inductance]
+echo src_route_l_ph = $&lsrc_ph
+echo src_route_r_ohm = $&rsrc_ohm
+echo src_coil_l_nh = $&ls_nh
+
 * 1. OPERATING POINT OF THE WHOLE CIRCUIT
 op
 let vds_op = v(xdut.xcore.xin.x) - v(xdut.src)
@@ -87,7 +87,7 @@ set vtk_h = "$&vtk_op"
 alter vdt dc = $vds_h
 dc vgt 0.2 1.2 0.002
 let wum = 350
-let vg = v(g_arr)
+let vg = v(xa.g)
 let id = -i(vdt)
 let gm = deriv(id)
 let g2 = deriv(gm)

@@ -1,0 +1,230 @@
+Design review table
+===================
+
+The plan was reviewed twice by reading, before any simulation. The first circuit was then reviewed
+at the four corners by reading, with independent decks at tt, and the plan for the drawn core and
+the model by reading. The tables give each finding with its failing case in short, its severity,
+the fix, and the test or run that now covers it. Figures are schematic-level, from
+``signoff run signoff/lna.toml`` at the four corners on 2026-12-25, unless the row names another
+run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 26 16
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DR-1
+     - the diode replica copies at V_DS = V_GS while M1 sits 0.2-0.7 V higher, so the supply
+       current reaches 14.7 mA
+     - binding row
+     - cascode replica in lna_bias (six M1 units under an M2 copy gated at VC), M4 and M4R at
+       L = 0.5 um, replica source resistor for M1's source path
+     - blk_mirror (``signoff sim``, 2026-12-25, schematic): I(M1)/(100/6 IREF) 0.979-1.030 and
+       I(M4)/(40 I(M4R)) 0.974-0.995 over the four corners; rows idd (11.83 mA) and
+       idd_mismatch (11.13-12.88 mA)
+     - met on the schematic
+   * - DR-2
+     - one fit over the whole tone sweep reads clipping as intercept
+     - binding row
+     - a1 from steps under 0.01 dB, a3 from the 0.05-1 dB window with the 1 dB/dB slope check,
+       P1dB from the first 1 dB drop
+     - tests/test_tone.py: cubic, cubic with a clip, expansive cubic with a clip and tanh, each
+       within 0.3 dB; a failing slope fails
+     - done
+   * - DR-3
+     - the tank's LC loop closed through the VDD decoupling, moving the centre 5-12 %
+     - binding row
+     - RL and the fixed MIM return to VDD with Ld; only the bank returns to VSS, beside 25 pF of
+       decoupling (14 times the bank)
+     - blk_tank (``signoff sim``, 2026-12-25, schematic): centres per code and corner; the trim
+       takes code 1 at tt
+     - met on the schematic
+   * - DR-4
+     - the locked corners paired slow devices with high poly, hiding the gain loss
+     - binding row
+     - corners relocked (ss_hot with low poly and MIM); S21 aimed at 9 dB or more at ss_hot
+     - rows s21 (9.05 dB at ss_hot) and nf (3.98 dB at ss_hot)
+     - met on the schematic; the S21 budget term by term waits for the model bench's block
+       simulations (signoff/pending: model)
+   * - DR-5
+     - two bank bits leave up to 4.4 % of detuning at a band edge
+     - binding row
+     - bank of 0.6 and 1.2 pF, four codes over +-11 %, loaded Q about 3
+     - sp prints the chosen code (tt 1, ss_hot 2, ss_cold 0, ff_cold 0); blk_tank
+       (``signoff sim``, 2026-12-25, schematic): span 21-22 %, steps 7 %
+     - met on the schematic
+   * - DR-6
+     - a C-only extraction hides the source, TANK and VDD route inductance
+     - binding rows after extraction
+     - route L and R estimates in ip/lna.sp beside the coils, each with its length
+     - every RF bench includes them
+     - done for the schematic; lengths are updated from the drawn core (signoff/pending: layout)
+   * - DR-7
+     - a model whose gain comes from the whole circuit agrees with it by construction
+     - binding rows
+     - the model takes its parameters from block simulations
+     - rows model_s21, model_iip3, model_gain
+     - not built yet (signoff/pending)
+   * - DR-8
+     - a resistor's temp= gives the noise of 317 K, so the noise figure reads low
+     - binding row
+     - both port resistors noiseless, 4kT0Rs at 290 K in the formula
+     - tests/test_noise.py: a 6 dB pad at 27, 85, -40 and -40 C reads 1 + (L - 1) T/290 K within
+       0.05 dB
+     - done
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 26 16
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - 1
+     - an a3 in quadrature with a1 (AM-PM from Cgs) passes a magnitude-only fit 3 dB optimistic
+     - binding row
+     - the tone fit works on the complex fundamental, phase referred to the source; IIP3 from
+       the magnitude of complex a3 and the slope check on the deviation from a1
+     - tests/test_tone.py: a known quadrature a3 reads its own intercept; row iip3_2tone at every
+       corner agrees with the stepped-tone fit within 0.16 dB (-2.45 against -2.46 dBm at tt,
+       -4.81 against -4.77 at ss_cold)
+     - fixed
+   * - 2
+     - a gain of 12.5-15 dB asks the mixer for -1.7 to -6 dBm IIP3 where the budget gave it
+       -8.7 dBm
+     - system budget
+     - s21_max_db printed at every corner and held by the project's row s21_ceiling (at most
+       13.5 dB); the tt gain lowered to 11.1 dB; the datasheet states the mixer IIP3 that keeps
+       the system at -17.5 dBm
+     - row s21_ceiling (13.02 dB at ff_cold); doc/datasheet.md
+     - open: with S21 of at least 8 dB at ss_hot and a 3.9 dB spread over the corners, the gain
+       cannot come down to the 8.8 dB that the budgeted mixer would allow. The mixer needs
+       -4.4 dBm at ff_cold (signoff/pending: system_iip3)
+
+Review of the first circuit
+---------------------------
+
+The independent decks at tt (.noise with the source at 290 K, two tones with their own FFT, and a
+textbook S-matrix of published Rollett K) agreed with the project's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 26 16
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - RV-1
+     - VC is bypassed by 0.8 pF (81 ohm at 2.44 GHz, near M2's Cgs) and the drain current's loop
+       closes through 25 pF of VDD decoupling behind a 1 ohm, 1 nH supply; at tt 8 pF on VC gave
+       +0.31 dB of S21 and 75 pF of decoupling +0.32 dB, against 1.05 dB of S21 margin at ss_hot
+       before extraction
+     - binding row
+     - both bypasses sized with the layout
+     - the extracted rows s21 and nf at every corner
+     - open: the drawn core is being built
+   * - RV-2
+     - the worst-corner pick (kelvane.corners.worst) is used only by its tests
+     - results table
+     - kelvane.results picks each row's worst corner through kelvane.corners.worst, wherever the
+       row has more than one corner, and prints it in a column worst; the row's min or max comes
+       from the [[spec]] rows of signoff/lna.limits.toml and signoff/lna.toml (``--limits``),
+       since signoff's values table carries no limit
+     - tests/test_results.py: a min row and a max row with unequal corners in both orders; a row
+       with no limit, a garbled value, a garbled limits file and a missing one fail
+     - done for the results table; the datasheet's tables are written by hand and name no worst
+       corner yet
+   * - RV-3
+     - blk_gm3 copies the fixture's sources and ip/lna.sp's source route and coil by hand, so it
+       can drift from ip/lna.sp
+     - design aid
+     - blk_gm3 builds on benches/lna_fixture.sp; its M1 array copy is a second lna_input with the
+       drain X and gate G held, so it has lna_input's own rows; the degenerated stage takes the
+       route's L and R from the whole circuit's LSRC and RSRC at run time and stops if its
+       lna_coil differs from XLS
+     - blk_gm3 (``signoff sim signoff/lna.toml blk_gm3 --corner tt --samples 0``, 2026-12-25,
+       schematic): the same figures as the hand copy (M1 6.528 mA, 18.65 uA/um, vip3 0.685 V;
+       stage Gm 46.49 mS, gm3 -0.968, null at 5.63 uA/um)
+     - done
+   * - RV-4
+     - the gain spreads about 4 dB over the corners (9.05 to 13.02 dB), so the budgeted mixer
+       holds the system IIP3 only at ss_hot; the specification binds only the minimum
+     - system budget
+     - one recorded analysis of a spread-narrowing load or bias within the four blocks, built
+       only where no row loses
+     - row s21_ceiling; signoff/pending: system_iip3
+     - open (signoff/pending: system_iip3)
+
+Review of the plan for the drawn core and the model
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 26 16
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - RV-5
+     - once lna_core has its layout, every deck gets the netlist extracted from the GDS, so a
+       circuit slip patched into ip/ alone simulates the unchanged drawing and nothing fails
+     - fault check
+     - a slip inside the core patches its subcircuit and layout/lna_core.py, with
+       ``build = "make gds"``; a layout slip patches the script alone, with the same build
+     - each catch shown once with ``signoff run --only faults``
+     - open: the drawn core is being built
+   * - RV-6
+     - with only lna_core listed, the model bench cannot name the leaves; listed with
+       ``bench = "func"`` their stand-in fails, since func reaches only the extracted core, and
+       schematic blocks against the extracted reference put about 0.3 dB into s21_err
+     - binding rows
+     - the leaves listed with ``bench = "model"``; the block decks take the extracted capacitance
+       at G, TANK and RF_OUT from the extracted netlist
+     - rows model_s21, model_iip3, model_gain met at every corner
+     - not built yet (signoff/pending: model)
+   * - RV-7
+     - a model fault that raises the gain fails no model row: the sink reference drawn with one
+       finger of two doubles the follower's current and adds about 0.6 dB, model_gain (at least
+       8 dB) cannot fail and model_s21 moves with both views
+     - fault check
+     - a slip that lowers the gain below 8 dB at some corner (the gate stopper drawn narrow, or
+       the sink with half its fingers)
+     - the fault caught by a model row
+     - not built yet (signoff/pending: faults)
+   * - RV-8
+     - Magic extracts each finger as a device, about 370 instead of 123; 33 CPU-minutes of
+       transients become about 95, and with the model bench, the faults and the analog
+       configuration the run reaches about 28-31 minutes
+     - CI time
+     - one extracted tone run timed first; extraction in the small-signal and noise benches as
+       the specification asks, the transients on the schematic, the extracted tone run a
+       recorded make target
+     - CI within 30 minutes, measured
+     - open: the drawn core is being built
+   * - RV-9
+     - both RV-1 bypasses together (+0.31 and +0.32 dB at tt) take ff_cold from 13.02 to about
+       13.65 dB against the project's 13.5 dB
+     - project row (s21_ceiling)
+     - the bypasses sized against both ends, sp at ss_hot and ff_cold after each change
+     - sp at ss_hot and ff_cold, both margins recorded
+     - open: the drawn core is being built

@@ -13,7 +13,7 @@ with it the matched stage's transconductance (45 mS), so M1's drain current swin
 6.4 mA bias up to the intercept. The device keeps W = 1/(3 w L Cox Rs) = 350 um and the coils
 keep the 50 ohm match. The first cut without Cex read about -8 dBm at tt (a scratch stepped-tone run on
 2026-12-25, schematic); with it the worst corner reads -4.8 dBm in the results below
-(docs/design-notes.md). `benches/blk_gm3.sp` shows M1 on the compressive side of
+(doc/design-notes.md). `benches/blk_gm3.sp` shows M1 on the compressive side of
 its gm3 null at each corner.
 
 ## Block diagram
@@ -98,4 +98,4 @@ signoff on the machine. A whole run takes about five minutes on eight cores.
 | kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners |
 | tests/ | pytest tests; tests/cases/ holds the decks they run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| docs/ | datasheet, design notes, review table |
+| doc/ | datasheet, design notes, design review table (design_review.rst) |
