@@ -9,16 +9,14 @@ Kelvane block bench: the input device's gm3 against bias
 *    coefficient), at the operating V_GS and at the gm3 null, with the current
 *    densities in uA/um. vip3 = sqrt(8 gm/|gm3|) is the device's own intercept,
 *    gate-source peak volts (budget: above 0.45 V at every corner).
-* 3. The degenerated stage: a third lna_input on the source route and coil of
-*    ip/lna.sp, VB, VC and the drain held at the whole circuit's operating
+* 3. The degenerated stage: a third lna_input on lna_source, the source route and
+*    coil of ip/lna.sp, VB, VC and the drain held at the whole circuit's operating
 *    levels, RFIN driven by two ideal tones of 25 mV (2.44 and 2.48 GHz, one
 *    25 ns period of their 40 MHz spacing after 5 ns). From the drain current's
 *    DFT: Gm = I(f1)/a and gm3 = 8 I(IM3)/a^3 (comparable with the DC third
 *    derivative), signed by the IM3 phase against the fundamental, the mean of
 *    both products; at seven VB from 150 mV below the operating VB to 30 mV
-*    above, with the sign change of gm3 interpolated as the null. The route's L
-*    and R are taken from xdut's LSRC and RSRC before the runs, and the coil's L
-*    is checked against xdut's XLS, so the copy cannot drift from ip/lna.sp.
+*    above, with the sign change of gm3 interpolated as the null.
 *    Cubic regime checked at tt: IM3 grows 8.0x from 25 to 50 mV.
 * The array's source is grounded while M1's sits on SRC (about 6.5 mV), so the
 * array draws about 1 % more than M1 at the same V_GS. About 4 minutes a corner.
@@ -43,31 +41,11 @@ vdr d_t 0 1.77
 v1 rf_t n1 dc 0 sin(0 {at} 2.44e9)
 v2 n1 0 dc 0 sin(0 {at} 2.48e9)
 xst rf_t vb_t vc_t src_t d_t vdd_s 0 lna_input
-* source route: L and R set from xdut's LSRC and RSRC in the control section
-lsrc_t src_t srcr_t 1p
-rsrc_t srcr_t srcb_t 1
-* source coil: as XLS, checked in the control section
-xls_t srcb_t 0 lna_coil l=0.5n
+xsrc_t src_t 0 lna_source
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
-* SOURCE ROUTE AND COIL OF ip/lna.sp
-let lsrc_v = @l.xdut.lsrc[inductance]
-let rsrc_v = @r.xdut.rsrc[resistance]
-alter lsrc_t = $&lsrc_v
-alter rsrc_t = $&rsrc_v
-if @l.xls_t.l1[inductance] <> @l.xdut.xls.l1[inductance]
-  echo error: the source coil of the stage differs from XLS in ip/lna.sp
-  quit 1
-end
-let lsrc_ph = 1e12*@lsrc_t[inductance]
-let rsrc_ohm = @rsrc_t[resistance]
-let ls_nh = 1e9*@l.xls_t.l1[inductance]
-echo src_route_l_ph = $&lsrc_ph
-echo src_route_r_ohm = $&rsrc_ohm
-echo src_coil_l_nh = $&ls_nh
-
 * 1. OPERATING POINT OF THE WHOLE CIRCUIT
 op
 let vds_op = v(xdut.xcore.xin.x) - v(xdut.src)

@@ -16,7 +16,7 @@ op
 let i_m1 = @m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8[id]
 let i_ref = 390e-6 - v(iref)/1e6
 let i_m4 = @m.xdut.xcore.xbf.xm4.msky130_fd_pr__nfet_01v8[id]
-let i_m4r = @m.xdut.xcore.xbi.xm4r.msky130_fd_pr__nfet_01v8[id]
+let i_m4r = @m.xdut.xcore.xbf.xm4r.msky130_fd_pr__nfet_01v8[id]
 let r1 = i_m1 / (100/6 * i_ref)
 let r4 = i_m4 / (40 * i_m4r)
 let im1 = 1e3 * i_m1

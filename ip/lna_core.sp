@@ -1,4 +1,4 @@
-* Kelvane core: the four blocks and estimated wire loads
+* Kelvane core: the four blocks, as drawn by layout/lna_core.py
 .include lna_input.sp
 .include lna_bias.sp
 .include lna_tank.sp
@@ -9,10 +9,4 @@ XIN RFIN VB VC SRC TANK VDD VSS lna_input
 XBI IREF VB VC VBSF VDD VSS lna_bias
 XTK TANK B0 B1 VDD VSS lna_tank
 XBF TANK RF_OUT VBSF VDD VSS lna_buffer
-
-* WIRE LOADS (estimates until the core is drawn)
-CWIN RFIN VSS 30f
-CWSRC SRC VSS 40f
-CWTK TANK VSS 40f
-CWOUT RF_OUT VSS 40f
 .ends lna_core

@@ -8,28 +8,41 @@
 * M1 is 100 separate unit fingers so that each draws its own mismatch and the
 * replica in lna_bias is built from the same unit.
 
-* INPUT DEVICE ROW: ten unit fingers, W 3.5 um each
-* ad/as are half of a shared 0.28 um diffusion strip; pd/ps count both strip edges
+* INPUT DEVICE ROW: 20 unit fingers of 3.5 um sharing 0.33 um strips, a dummy
+* at each end on the row's source
 .subckt lna_m1_row D G S VSS
-XU0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
-XU9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.49 as=0.49 pd=4.06 ps=4.06
+XU0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XU19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
+XD0 S S S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83
+XD1 S S S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83
 .ends lna_m1_row
 
 .subckt lna_input RFIN VB VC SRC D VDD VSS
 
-* DC BLOCK: 4 pF, seven times Cgs, so the match barely depends on it
-XCC0 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
-XCC1 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
-XCC2 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
-XCC3 RFIN G sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+* DC BLOCK: 4 pF, seven times Cgs, so the match barely depends on it; the bottom
+* plates sit on RFIN, which keeps their substrate capacitance off the gate
+XCC0 G RFIN sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+XCC1 G RFIN sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+XCC2 G RFIN sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
+XCC3 G RFIN sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 
 * GATE BIAS: about 12 kohm, so its noise share stays within the 0.1-0.2 dB budgeted
 XRB VB G VSS sky130_fd_pr__res_high_po W=0.35 L=12
@@ -40,15 +53,11 @@ XR1 X G SRC VSS lna_m1_row
 XR2 X G SRC VSS lna_m1_row
 XR3 X G SRC VSS lna_m1_row
 XR4 X G SRC VSS lna_m1_row
-XR5 X G SRC VSS lna_m1_row
-XR6 X G SRC VSS lna_m1_row
-XR7 X G SRC VSS lna_m1_row
-XR8 X G SRC VSS lna_m1_row
-XR9 X G SRC VSS lna_m1_row
 
 * CEX: 0.17 pF gate to source, a third of Cgs
 XCEX G SRC sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2
 
-* M2 CASCODE: half of M1 (50 fingers of 3.5 um), gate at VC from the replica stack
-XM2 D VC X VSS sky130_fd_pr__nfet_01v8 L=0.15 W=175 nf=50 ad=24.5 as=25.5 pd=14 ps=21
+* M2 CASCODE: half of M1 (two rows of 25 fingers of 3.5 um), gate at VC from the
+* replica stack
+XM2 D VC X VSS sky130_fd_pr__nfet_01v8 L=0.15 W=175 nf=50 ad=29.82 as=29.82 pd=199.04 ps=199.04
 .ends lna_input

@@ -21,17 +21,17 @@ XCF1 TANK VDD sky130_fd_pr__cap_mim_m3_1 W=24.0 L=24.0
 * about 17); off, the weak pfet holds N0 at VDD so the swing never forward-biases
 * the switch's junction
 XCB0 TANK N0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
-XSW0 N0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=16.8 as=18.2 pd=74.4 ps=81.2
-XPU0 N0 B0 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW0 N0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=19.8 as=21.15 pd=127.92 ps=138.46
+XPU0 N0 B0 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * BIT 1: twice bit 0
 XCB1A TANK N1 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 XCB1B TANK N1 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
-XSW1 N1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48 ad=33.6 as=35.0 pd=148.8 ps=155.6
-XPU1 N1 B1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW1 N1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48 ad=39.6 as=42.3 pd=255.84 ps=276.92
+XPU1 N1 B1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
-* VDD DECOUPLING: 25 pF, over ten times the bank; it also closes the drain current's
-* loop, so its 2.6 ohm at 2.44 GHz is kept small against the 60 ohm load
+* VDD DECOUPLING: 45 pF, 25 times the bank; it also closes the drain current's loop,
+* so its 1.5 ohm at 2.44 GHz is kept small against the 60 ohm load
 XCD0 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCD1 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCD2 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
@@ -52,4 +52,20 @@ XCD16 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCD17 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCD18 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 XCD19 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD20 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD21 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD22 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD23 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD24 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD25 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD26 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD27 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD28 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD29 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD30 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD31 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD32 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD33 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD34 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+XCD35 VDD VSS sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 .ends lna_tank

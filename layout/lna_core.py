@@ -1,0 +1,751 @@
+import sys
+
+import klayout.db as db
+
+# LAYERS (GDS layer, datatype)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+POLYRES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+RPM = (86, 20)
+CAPM = (89, 44)
+PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
+TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+
+# CUTS: size, spacing, enclosure by the layer below and by the layer above (end, side)
+CUT = {
+    LICON: (0.17, 0.17),
+    MCON: (0.17, 0.19),
+    VIA1: (0.15, 0.17),
+    VIA2: (0.20, 0.20),
+    VIA3: (0.20, 0.20),
+    VIA4: (0.80, 0.80),
+}
+STACK = [LI, MET1, MET2, MET3, MET4, MET5]
+VIA_BETWEEN = {(LI, MET1): MCON, (MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3, (MET4, MET5): VIA4}
+# metal enclosure of the cut below and above it, all round
+ENCLOSE = {MCON: (0.0, 0.06), VIA1: (0.085, 0.085), VIA2: (0.085, 0.065), VIA3: (0.09, 0.065), VIA4: (0.19, 0.31)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size=None, space=None):
+    # an array of cuts centred in the box, as many as fit
+    size = size or CUT[layer][0]
+    space = space or CUT[layer][1]
+    nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-6) + 1)
+    if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
+        raise ValueError(f"no room for a cut of {layer} in {x1 - x0:.3f} x {y1 - y0:.3f}")
+    sx = x0 + (x1 - x0 - nx * size - (nx - 1) * space) / 2
+    sy = y0 + (y1 - y0 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx = snap(sx + i * (size + space))
+            cy = snap(sy + j * (size + space))
+            box(cell, layer, cx, cy, cx + size, cy + size)
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def via(cell, x0, y0, x1, y1, bottom, top):
+    # metal on every level from bottom to top over the box, with the cuts between
+    low = STACK.index(bottom)
+    high = STACK.index(top)
+    for level in range(low, high + 1):
+        box(cell, STACK[level], x0, y0, x1, y1)
+    for level in range(low, high):
+        cut = VIA_BETWEEN[(STACK[level], STACK[level + 1])]
+        margin = max(ENCLOSE[cut])
+        cuts(cell, cut, x0 + margin, y0 + margin, x1 - margin, y1 - margin)
+
+
+def label(cell, layer, text, x, y, x0=None, y0=None, x1=None, y1=None):
+    # a port: the pin shape and its text on the same metal
+    if x0 is not None:
+        box(cell, PIN[layer], x0, y0, x1, y1)
+    cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def strip_contacts(cell, x0, y0, x1, y1):
+    # diffusion or tap strip: licons, li, mcons and met1 over the box
+    cuts(cell, LICON, x0 + 0.0, y0 + 0.06, x1 - 0.0, y1 - 0.06)
+    box(cell, LI, x0, y0 - 0.02, x1, y1 + 0.02)
+
+
+# MOS FINGER ROW
+class Row:
+    """Fingers sharing one diffusion: strips 0..n between and beside the gates.
+
+    Real fingers are joined by gate bars 0.16 past the diffusion (bottom, top or both).
+    Dummy fingers at each end are tied to the strip beside them through a poly head;
+    in a stack of rows (bridge) each dummy reaches the head of the row above. A row
+    that reaches down joins the top bar of the row below without a bar of its own.
+    """
+
+    def __init__(self, cell, x, y, w, l, nf, kind="n", bars="both", dummies=0, strip=0.33, implant=True, bridge=False, reach=False):
+        self.cell = cell
+        self.w, self.l, self.nf, self.kind = w, l, nf, kind
+        end = 0.30
+        pitch = l + strip
+        total = nf + 2 * dummies
+        self.x0, self.y0, self.y1 = x, y, y + w
+        self.x1 = x + 2 * end + total * l + (total - 1) * strip
+        box(cell, DIFF, self.x0, self.y0, self.x1, self.y1)
+        if implant:
+            box(cell, NSDM if kind == "n" else PSDM, self.x0 - 0.125, y - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        self.gates = [x + end + i * pitch for i in range(total)]
+        self.strips = []
+        for i in range(total + 1):
+            if i == 0:
+                cx0 = x + 0.06
+            elif i == total:
+                cx0 = self.x1 - 0.23
+            else:
+                cx0 = self.gates[i - 1] + l + (strip - 0.17) / 2
+            cx0 = snap(cx0)
+            self.strips.append(cx0 + 0.085)
+            cuts(cell, LICON, cx0, y + 0.06, cx0 + 0.17, self.y1 - 0.06)
+            box(cell, LI, cx0, y - 0.02, cx0 + 0.17, self.y1 + 0.02)
+            cuts(cell, MCON, cx0, y + 0.09, cx0 + 0.17, self.y1 - 0.09)
+            box(cell, MET1, cx0 + 0.085 - 0.13, y, cx0 + 0.085 + 0.13, self.y1)
+        self.real = self.gates[dummies:total - dummies]
+        self.dummy = self.gates[:dummies] + self.gates[total - dummies:]
+        bottom = bars in ("both", "bottom")
+        top = bars in ("both", "top")
+        self.bars = {}
+        for gx in self.real:
+            box(cell, POLY, gx, y - (0.49 if bottom or reach else 0.13), gx + l, self.y1 + (0.49 if top else 0.13))
+        if bottom:
+            self.bars["bottom"] = gate_bar(cell, self.real[0], self.real[-1] + l, y - 0.49)
+        if top:
+            self.bars["top"] = gate_bar(cell, self.real[0], self.real[-1] + l, self.y1 + 0.16)
+        # dummies: the gate and the outer strip on a poly head below the diffusion; the
+        # inner strip is the row's own, so the dummy sits on one net
+        for k, gx in enumerate(self.dummy):
+            box(cell, POLY, gx, y - 0.49, gx + l, self.y1 + (0.16 if bridge else 0.13))
+            hx = gx + l / 2
+            box(cell, POLY, hx - 0.165, y - 0.49, hx + 0.165, y - 0.16)
+            box(cell, LICON, hx - 0.085, y - 0.41, hx + 0.085, y - 0.24)
+            near = self.real[0] if k < dummies else self.real[-1] + l
+            box(cell, NPC, min(hx - 0.185, near), y - 0.51, max(hx + 0.185, near), y - 0.14)
+            outer = self.strips[0] if k < dummies else self.strips[-1]
+            if outer < hx:
+                box(cell, LI, outer - 0.085, y - 0.41, hx + 0.165, y - 0.24)
+            else:
+                box(cell, LI, hx - 0.165, y - 0.41, outer + 0.085, y - 0.24)
+            box(cell, LI, outer - 0.085, y - 0.41, outer + 0.085, y)
+
+    def bus(self, indices, y0, y1, x0=None, x1=None):
+        # a met2 bus over the diffusion, with via1 on the chosen strips
+        box(self.cell, MET2, self.x0 if x0 is None else x0, y0, self.x1 if x1 is None else x1, y1)
+        for i in indices:
+            sx = self.strips[i]
+            cuts(self.cell, VIA1, sx - 0.075, y0 + 0.085, sx + 0.075, y1 - 0.085)
+
+
+def gate_bar(cell, x0, x1, y):
+    # a poly bar of 0.33 contacted along its length, with li and met1 over it
+    box(cell, POLY, x0, y, x1, y + 0.33)
+    cuts(cell, LICON, x0 + 0.08, y + 0.08, x1 - 0.08, y + 0.25)
+    box(cell, NPC, x0 - 0.02, y - 0.02, x1 + 0.02, y + 0.35)
+    box(cell, LI, x0, y + 0.08, x1, y + 0.25)
+    cuts(cell, MCON, x0 + 0.06, y + 0.08, x1 - 0.06, y + 0.25)
+    box(cell, MET1, x0, y + 0.05, x1, y + 0.28)
+    return (x0, y, x1, y + 0.33)
+
+
+def tap_strip(cell, x0, y0, x1, y1, kind="p"):
+    # a contacted substrate (p) or well (n) tap, li and met1 over it
+    box(cell, TAP, x0, y0, x1, y1)
+    box(cell, PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    box(cell, LI, x0, y0, x1, y1)
+    box(cell, MET1, x0, y0, x1, y1)
+    if x1 - x0 >= y1 - y0:
+        m = (y1 - y0 - 0.17) / 2
+        cuts(cell, LICON, x0 + 0.12, y0 + m, x1 - 0.12, y1 - m)
+        cuts(cell, MCON, x0 + 0.12, y0 + m, x1 - 0.12, y1 - m)
+    else:
+        m = (x1 - x0 - 0.17) / 2
+        cuts(cell, LICON, x0 + m, y0 + 0.12, x1 - m, y1 - 0.12)
+        cuts(cell, MCON, x0 + m, y0 + 0.12, x1 - m, y1 - 0.12)
+
+
+def tap_ring(cell, x0, y0, x1, y1, kind="p", width=0.45):
+    # tap ring inside the box
+    tap_strip(cell, x0, y0, x1, y0 + width, kind)
+    tap_strip(cell, x0, y1 - width, x1, y1, kind)
+    tap_strip(cell, x0, y0 + width, x0 + width, y1 - width, kind)
+    tap_strip(cell, x1 - width, y0 + width, x1, y1 - width, kind)
+
+
+def tie(cell, row, indices):
+    # a substrate tap under a row with no bottom bar, the chosen strips' met1 down to it
+    tap_strip(cell, row.x0, row.y0 - 1.1, row.x1, row.y0 - 0.65)
+    for i in indices:
+        x = row.strips[i]
+        box(cell, MET1, x - 0.13, row.y0 - 0.9, x + 0.13, row.y0 + 0.5)
+
+
+def mim(cell, x, y, w, l, pitch=1.0):
+    """cap_mim_m3_1 of w x l with its lower left capm corner at (x, y).
+
+    The bottom plate is met3, 0.2 past the capm; the top plate is met4 over the capm
+    with a grid of via3. Returns the capm box.
+    """
+    box(cell, CAPM, x, y, x + w, y + l)
+    box(cell, MET3, x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+    box(cell, MET4, x, y, x + w, y + l)
+    n_x = int((w - 0.4 - 0.2) / pitch) + 1
+    n_y = int((l - 0.4 - 0.2) / pitch) + 1
+    sx = x + (w - (n_x - 1) * pitch - 0.2) / 2
+    sy = y + (l - (n_y - 1) * pitch - 0.2) / 2
+    for i in range(n_x):
+        for j in range(n_y):
+            vx, vy = snap(sx + i * pitch), snap(sy + j * pitch)
+            box(cell, VIA3, vx, vy, vx + 0.2, vy + 0.2)
+    return (x, y, x + w, y + l)
+
+
+def resistor(cell, x, y, w, l, kind="high"):
+    """res_high_po (or res_generic_po) running up from (x, y): heads of 2.08 um
+    with licon slots, body of length l between them. Returns the two heads' met1
+    boxes (bottom, top)."""
+    head = 2.08
+    y_body = y + head
+    y_end = y_body + l + head
+    box(cell, POLY, x, y, x + w, y_end)
+    box(cell, POLYRES, x, y_body, x + w, y_body + l)
+    if kind == "high":
+        half = max(w + 0.4, 1.27) / 2
+        box(cell, RPM, x + w / 2 - half, y - 0.2, x + w / 2 + half, y_end + 0.2)
+        box(cell, PSDM, x + w / 2 - half, y - 0.2, x + w / 2 + half, y_end + 0.2)
+        box(cell, NPC, x - 0.095, y - 0.095, x + w + 0.095, y_end + 0.095)
+    heads = []
+    for (h0, h1) in ((y, y_body), (y_body + l, y_end)):
+        s0 = h0 + 0.08 if h0 == y else h0
+        s1 = h1 if h0 == y else h1 - 0.08
+        if kind == "high":
+            # slots of 0.19 x 2.0 ending on the body's edge
+            n = max(1, int((w - 0.16 - 0.19) / 0.71) + 1)
+            start = x + (w - (n - 1) * 0.71 - 0.19) / 2
+            for i in range(n):
+                sx = snap(start + i * 0.71)
+                box(cell, LICON, sx, s0, sx + 0.19, s1)
+        else:
+            box(cell, NPC, x - 0.1, h0 + 0.0 if h0 == y else h0 + 0.1, x + w + 0.1, h1 - 0.1 if h0 == y else h1)
+            cuts(cell, LICON, x + 0.08, s0 + (0.0 if h0 == y else 0.2), x + w - 0.08, s1 - (0.2 if h0 == y else 0.0))
+        li0, li1 = (y, y_body + 0.08) if h0 == y else (y_body + l - 0.08, y_end)
+        box(cell, LI, x, li0, x + w, li1)
+        cuts(cell, MCON, x + 0.06, li0 + 0.1, x + w - 0.06, li1 - 0.1)
+        box(cell, MET1, x, li0 + 0.03, x + w, li1 - 0.03)
+        heads.append((x, li0 + 0.03, x + w, li1 - 0.03))
+    return heads
+
+
+def strap(cell, layer, x0, y0, x1, y1):
+    box(cell, layer, x0, y0, x1, y1)
+    return (x0, y0, x1, y1)
+
+
+def join(cell, a, b, bottom, top):
+    # cuts from the metal of a to the metal of b where the two boxes overlap
+    x0, y0 = max(a[0], b[0]), max(a[1], b[1])
+    x1, y1 = min(a[2], b[2]), min(a[3], b[3])
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"{a} and {b} do not overlap")
+    via(cell, x0, y0, x1, y1, bottom, top)
+
+
+# FLOORPLAN (um, lower left corners)
+M1_X, M1_Y = 55.0, 20.0     # M1: five rows of 20 fingers and two dummies
+M1_ROWS, M1_FINGERS = 5, 20
+ROW_PITCH = 4.15            # 3.5 um fingers and a 0.65 um gate band
+M2_X, M2_Y = 54.28, 41.6    # M2: two rows of 25 fingers
+REPLICA_X, REPLICA_Y = 58.36, 14.5   # on M1's finger grid, below its first row
+STRAP_X = [56.0 + 1.5 * j for j in range(7)]   # met3 over the column: X at even j
+SRC_BUS = (41.8, 9.0, 67.5, 12.5)
+COLUMN_RING = (52.4, 13.2, 69.0, 53.0)
+TANK_BUS_Y = (50.3, 52.5)
+
+
+BIAS_RING = (70.0, 2.0, 101.5, 40.0)
+CB1_AT, CB0_AT, CB2_AT = (105.0, 1.5), (147.0, 1.0), (147.0, 22.0)   # VC, VB, VBSF bypass
+BYPASS_PLATE = (104.8, 0.0, 167.2, 44.2)     # VSS bottom plate of the bypass MIMs
+
+
+def bias(cell):
+    """lna_bias: the replica row beside M1, M2R, the resistors, the VB and pfet copies,
+    the VC diode and the bypass MIMs. Returns the nets' anchor boxes."""
+    nets = {}
+
+    # M1 REPLICA: six units and two dummies on M1's finger grid, gate IREF
+    replica = Row(cell, REPLICA_X, REPLICA_Y, 3.5, 0.15, 6, dummies=1)
+    replica.bus([0, 1, 3, 5, 7, 8], 14.6, 16.1, x1=74.0)          # YS
+    replica.bus([2, 4, 6], 16.5, 17.9, x1=77.71)                  # Y
+    iref = strap(cell, MET2, 56.8, 13.3, 57.6, replica.bars["top"][3])
+    for bar in replica.bars.values():
+        yc = (bar[1] + bar[3]) / 2
+        box(cell, MET1, iref[0], yc - 0.115, bar[0], yc + 0.115)
+        box(cell, MET1, iref[0], yc - 0.175, iref[2], yc + 0.175)
+        via(cell, iref[0], yc - 0.175, iref[2], yc + 0.175, MET1, MET2)
+    box(cell, MET2, 56.8, 13.3, 83.3, 13.7)                        # IREF line
+    box(cell, MET2, 50.1, 12.6, 84.8, 13.0)                        # VB line
+
+    # REPLICA SOURCE RESISTOR: YS to VSS
+    heads = resistor(cell, 72.0, 14.4, 2.0, 0.35, kind="generic")
+    via(cell, 72.0, 14.6, 74.0, 16.1, MET1, MET2)
+    box(cell, MET1, BIAS_RING[0], 18.0, 72.0, 18.8)
+
+    # M2 REPLICA: gate VC, source Y, drain IREF
+    m2r = Row(cell, 76.0, 16.4, 3.5, 0.15, 3)
+    m2r.bus([0, 2], 16.5, 17.9)
+    m2r.bus([1, 3], 18.3, 19.8, x1=79.0)
+    box(cell, MET2, 78.2, 13.3, 79.0, 19.8)
+    vc = strap(cell, MET2, 71.0, 20.0, 71.8, 46.5)
+    box(cell, MET2, 67.1, 45.7, 71.8, 46.5)
+    bar = m2r.bars["top"]
+    yc = (bar[1] + bar[3]) / 2
+    box(cell, MET1, vc[0], yc - 0.115, bar[0], yc + 0.115)
+    box(cell, MET1, vc[0], yc - 0.175, vc[2], yc + 0.175)
+    via(cell, vc[0], yc - 0.175, vc[2], yc + 0.175, MET1, MET2)
+    nets["VC"] = vc
+
+    # VB FILTER RESISTOR: IREF above, VB below
+    heads = resistor(cell, 81.5, 8.4, 0.35, 1.2)
+    via(cell, 81.5, 13.3, 81.85, 13.7, MET1, MET2)
+    box(cell, MET2, 80.0, 8.6, 80.8, 13.0)
+    box(cell, MET2, 80.0, 8.6, 81.85, 9.4)
+    via(cell, 81.5, 8.6, 81.85, 9.4, MET1, MET2)
+
+    # IREF PIN: met3 down to the core's lower edge
+    via(cell, 82.5, 13.3, 83.3, 13.7, MET2, MET3)
+    nets["IREF"] = strap(cell, MET3, 82.5, 0.0, 83.3, 13.7)
+
+    # VB COPY: two M1 units and two dummies, gate VB, drain P, sources on a tap
+    copy = Row(cell, 85.0, 6.0, 3.5, 0.15, 2, dummies=1, bars="top")
+    tie(cell, copy, [0, 1, 3, 4])
+    box(cell, MET1, 85.0, BIAS_RING[1] + 0.45, 85.5, 4.9)
+    copy.bus([2], 7.9, 9.4, x1=91.7)
+    box(cell, MET2, 84.0, 9.5, 84.8, 13.0)
+    bar = copy.bars["top"]
+    yc = (bar[1] + bar[3]) / 2
+    box(cell, MET1, 84.0, yc - 0.115, bar[0], yc + 0.115)
+    box(cell, MET1, 84.0, yc - 0.175, 84.8, yc + 0.175)
+    via(cell, 84.0, yc - 0.175, 84.8, yc + 0.175, MET1, MET2)
+    via(cell, 84.0, 10.1, 85.6, 11.7, MET2, MET5)
+    box(cell, MET5, 84.0, 10.1, 168.8, 11.7)
+
+    # PFET MIRROR: P diode and VC copy in one row, VBSF copy above, in an n-well
+    box(cell, NWELL, 89.6, 19.0, 99.4, 33.9)
+    tap_ring(cell, 90.0, 19.4, 99.0, 33.5, kind="n")
+    mirror = Row(cell, 92.0, 22.0, 4.0, 0.5, 6, kind="p")
+    follower = Row(cell, 92.0, 26.65, 3.75, 0.5, 4, kind="p", bars="top", reach=True)
+    mirror.bus([0, 2, 4, 6], 22.1, 23.6, x1=99.0)                  # VDD
+    mirror.bus([1, 3], 24.3, 25.9, x0=90.9, x1=95.25)             # P
+    mirror.bus([5], 24.3, 25.9, x0=95.65)                         # VC
+    follower.bus([0, 2, 4], 26.75, 28.25, x1=99.0)                # VDD
+    follower.bus([1, 3], 28.55, 30.3, x1=100.4)                   # VBSF
+    for y0, y1 in ((22.1, 23.6), (26.75, 28.25)):
+        via(cell, 98.55, y0, 99.0, y1, MET1, MET2)
+    box(cell, MET2, 90.9, 7.9, 91.7, 26.3)                        # P strap
+    bar = mirror.bars["bottom"]
+    yc = (bar[1] + bar[3]) / 2
+    box(cell, MET1, 90.9, yc - 0.115, bar[0], yc + 0.115)
+    box(cell, MET1, 90.9, yc - 0.175, 91.7, yc + 0.175)
+    via(cell, 90.9, yc - 0.175, 91.7, yc + 0.175, MET1, MET2)
+    # VC up on met3, to M2R and the diode on met2, to its bypass on met4
+    via(cell, 96.2, 24.3, 97.0, 25.9, MET2, MET3)
+    box(cell, MET3, 96.2, 24.3, 97.0, 38.0)
+    box(cell, MET3, 71.0, 36.7, 97.0, 37.5)
+    via(cell, 71.0, 36.7, 71.8, 37.5, MET2, MET3)
+    via(cell, 96.2, 37.0, 97.0, 38.0, MET3, MET4)
+    box(cell, MET4, 96.2, 37.0, CB1_AT[0] + 1.0, 38.0)
+    # VBSF to its bypass on met5
+    via(cell, 98.8, 28.5, 100.4, 30.1, MET2, MET5)
+    box(cell, MET5, 98.8, 28.5, 168.8, 30.1)
+    # VDD in from above, on a wide tap strip over the ring
+    box(cell, NWELL, 89.6, 33.0, 99.4, 35.5)
+    tap_strip(cell, 90.0, 33.5, 99.0, 35.1, kind="n")
+    via(cell, 92.0, 33.5, 93.6, 35.1, MET1, MET5)
+    nets["VDD"] = (92.0, 33.5, 93.6, 35.1)
+
+    # VC DIODE: long and narrow, source on a tap
+    diode = Row(cell, 74.0, 24.0, 1.3, 1.0, 1, bars="top")
+    tie(cell, diode, [1])
+    box(cell, MET1, BIAS_RING[0] + 0.45, 22.9, 74.0, 23.35)
+    diode.bus([0], 24.1, 25.2, x0=71.0, x1=74.6)
+    bar = diode.bars["top"]
+    yc = (bar[1] + bar[3]) / 2
+    box(cell, MET1, 71.0, yc - 0.115, bar[0], yc + 0.115)
+    box(cell, MET1, 71.0, yc - 0.175, 71.8, yc + 0.175)
+    via(cell, 71.0, yc - 0.175, 71.8, yc + 0.175, MET1, MET2)
+
+    tap_ring(cell, *BIAS_RING)
+
+    # BYPASS: VC, VB and VBSF on a common VSS bottom plate. Magic's DRC crashed with
+    # a via4 over a MIM, so VB and VBSF land on met4 tabs beside their plates.
+    mim(cell, *CB1_AT, 40.0, 40.0)
+    mim(cell, *CB0_AT, 20.0, 20.0)
+    mim(cell, *CB2_AT, 20.0, 20.0)
+    for y in (10.1, 28.5):
+        box(cell, MET4, CB0_AT[0] + 20.0, y, 168.8, y + 1.6)
+        via(cell, 167.2, y, 168.8, y + 1.6, MET4, MET5)
+    box(cell, MET3, *BYPASS_PLATE)
+    box(cell, MET3, BIAS_RING[2] - 0.45, 4.0, BYPASS_PLATE[0], 36.0)
+    via(cell, BIAS_RING[2] - 0.45, 4.0, BIAS_RING[2], 36.0, MET1, MET3)
+    nets["VSS"] = (BYPASS_PLATE[0], 0.0, BYPASS_PLATE[2], 0.8)
+    # bridges to the column's ring
+    for y in (20.0, 30.0):
+        box(cell, MET1, COLUMN_RING[2] - 0.45, y, BIAS_RING[0] + 0.45, y + 2.0)
+    return nets
+
+
+CF_AT, CF_SIDE = [(2.0, 80.0), (27.0, 80.0)], 24.0     # fixed tank MIMs
+BANK_AT = [(54.0, 86.0), (73.0, 86.0), (91.3, 86.0)]      # bit 0, bit 1 (two), 17.3 um
+RL_AT = [(2.0 + 7.0 * i, 67.2) for i in range(4)]         # load resistors
+TANK_SHEET = [(2.0, 80.0, 108.6, 104.0), (-4.0, 81.0, 2.0, 90.0), (2.0, 67.0, 30.0, 80.0),
+              (54.0, 56.6, 68.0, 80.0), (68.0, 56.6, 109.0, 67.0)]
+VDD_PLATE = [(1.8, 79.8, 51.2, 108.0), (1.8, 73.5, 30.0, 79.8)]
+N0_ROUTE = [(60.0, 82.8, 62.0, 85.8), (60.0, 82.8, 143.6, 84.3), (142.8, 82.8, 143.6, 85.42)]
+N1_ROUTE = [(72.8, 85.8, 108.8, 103.5), (108.8, 92.3, 137.8, 103.5), (137.8, 93.5, 143.6, 95.0),
+            (142.8, 93.5, 143.6, 94.42)]
+PU_RING = (141.0, 81.5, 151.0, 99.5)
+B0_LINE, B1_LINE = (112.0, 87.6, 172.0, 88.1), (112.0, 97.1, 172.0, 97.55)
+
+
+def tank(cell):
+    """lna_tank: RL and the fixed MIMs from TANK to VDD, the bank to VSS through its
+    switches with their pull-ups. Returns the nets' anchor boxes."""
+    nets = {}
+
+    # FIXED MIMS AND BANK: top plates on one TANK sheet
+    for x, y in CF_AT:
+        mim(cell, x, y, CF_SIDE, CF_SIDE)
+    for x, y in BANK_AT:
+        mim(cell, x, y, 17.3, 17.3)
+    for b in TANK_SHEET:
+        box(cell, MET4, *b)
+    for b in VDD_PLATE:
+        box(cell, MET3, *b)
+    for b in N0_ROUTE + N1_ROUTE:
+        box(cell, MET3, *b)
+    nets["TANK"] = TANK_SHEET[1]
+
+    # LOAD RESISTORS: TANK below, VDD above
+    for x, y in RL_AT:
+        low, high = resistor(cell, x, y, 5.73, 5.0)
+        via(cell, low[0], low[1], low[2], low[3], MET1, MET4)
+        via(cell, high[0], high[1], high[2], high[3], MET1, MET3)
+
+    # SWITCHES: drains on the bottom plates, sources on taps, gates on B0 and B1
+    sw0 = Row(cell, 112.0, 82.5, 5.0, 0.15, 24, bars="top")
+    sw1 = [Row(cell, x, 92.0, 5.0, 0.15, 24, bars="top") for x in (112.0, 125.0)]
+    for row, line, route_y in ((sw0, B0_LINE, (82.8, 84.3)), (sw1[0], B1_LINE, (92.3, 96.9)), (sw1[1], B1_LINE, (92.3, 96.9))):
+        n = len(row.strips)
+        tie(cell, row, list(range(0, n, 2)))
+        row.bus(list(range(1, n, 2)), row.y0 + 0.5, row.y1 - 0.3)
+        join(cell, (row.x0, row.y0 + 0.5, row.x1, row.y1 - 0.3), (row.x0, route_y[0], row.x1, route_y[1]), MET2, MET3)
+        bar = row.bars["top"]
+        yc = (bar[1] + bar[3]) / 2
+        for x in (bar[0], bar[2] - 1.0):
+            box(cell, MET1, x, yc - 0.175, x + 1.0, yc + 0.175)
+            via(cell, x, max(yc - 0.175, line[1]), x + 1.0, min(yc + 0.175, line[3]), MET1, MET2)
+    box(cell, MET1, sw1[0].bars["top"][2], 97.21, sw1[1].bars["top"][0], 97.44)
+    # source taps to the VSS spine in metal
+    for row in (sw0, sw1[0], sw1[1]):
+        via(cell, row.x0, row.y0 - 1.1, row.x1, row.y0 - 0.65, MET1, MET2)
+    for row in (sw0, sw1[0]):
+        box(cell, MET2, row.x0, row.y0 - 1.1, VSS_SPINE[2], row.y0 - 0.65)
+        via(cell, VSS_SPINE[0], row.y0 - 1.1, VSS_SPINE[2], row.y0 - 0.65, MET2, MET3)
+    box(cell, MET2, *B0_LINE)
+    box(cell, MET2, *B1_LINE)
+    nets["B0"] = (170.0, B0_LINE[1], 172.0, B0_LINE[3])
+    nets["B1"] = (170.0, B1_LINE[1], 172.0, B1_LINE[3])
+
+    # PULL-UPS: weak pfets from the bank's bottom plates to VDD, in one n-well
+    box(cell, NWELL, PU_RING[0] - 0.4, PU_RING[1] - 0.4, PU_RING[2] + 0.4, PU_RING[3] + 0.4)
+    tap_ring(cell, *PU_RING, kind="n")
+    for y, line in ((85.0, B0_LINE), (94.0, B1_LINE)):
+        pu = Row(cell, 144.0, y, 0.42, 1.0, 1, kind="p", bars="top")
+        box(cell, MET1, 142.8, y, pu.strips[0] + 0.13, y + 0.42)
+        via(cell, 142.8, y, 143.6, y + 0.42, MET1, MET3)
+        box(cell, MET1, pu.strips[1] - 0.13, y, PU_RING[2] - 0.45, y + 0.42)
+        bar = pu.bars["top"]
+        yc = (bar[1] + bar[3]) / 2
+        box(cell, MET1, bar[0], yc - 0.115, 146.8, yc + 0.115)
+        box(cell, MET1, 146.0, yc - 0.175, 146.8, yc + 0.175)
+        via(cell, 146.0, yc - 0.175, 146.8, yc + 0.175, MET1, MET2)
+        box(cell, MET2, 146.0, yc - 0.175, 146.8, line[3])
+    via(cell, 144.0, PU_RING[3] - 0.45, 148.0, PU_RING[3], MET1, MET4)
+    box(cell, MET4, 144.0, PU_RING[3] - 0.45, 148.0, 104.5)
+    return nets
+
+
+BUFFER_RING = (109.3, 45.5, 159.45, 60.0)
+M3_X, M4_X, BUFFER_Y = 111.0, 123.0, 48.0
+OUT_BUS = (110.5, 61.0, 158.0, 63.0)
+VSS_SPINE = (163.0, 44.2, 167.0, 112.0)
+
+
+def buffer(cell):
+    """lna_buffer: the gate stopper, M3 and the M4 array with M4R in its first row.
+    Returns the nets' anchor boxes."""
+    nets = {}
+
+    # GATE STOPPER: TANK above, M3's gate below
+    low, high = resistor(cell, 102.5, 54.0, 5.73, 0.6)
+    via(cell, high[0], high[1] + 0.2, high[2], high[3], MET1, MET4)
+    box(cell, MET4, high[0], high[1] + 0.2, 109.0, 60.0)
+    via(cell, low[0], 54.4, low[2], 55.2, MET1, MET2)
+    g3 = strap(cell, MET2, 109.9, 47.4, 110.7, 59.3)
+    box(cell, MET2, low[0], 54.4, g3[2], 55.2)
+
+    # M3: two rows of 20 fingers of 5 um, drains on VDD, sources on OUT
+    m3 = [Row(cell, M3_X, BUFFER_Y + k * 5.65, 5.0, 0.15, 20) for k in range(2)]
+    for row in m3:
+        row.bus(list(range(0, 21, 2)), row.y0 + 0.1, row.y0 + 2.3)        # OUT
+        row.bus(list(range(1, 21, 2)), row.y0 + 2.6, row.y1 - 0.1)        # VDD
+    for bar in [m3[0].bars["bottom"]] + [row.bars["top"] for row in m3]:
+        yc = (bar[1] + bar[3]) / 2
+        box(cell, MET1, g3[0], yc - 0.115, bar[0], yc + 0.115)
+        box(cell, MET1, g3[0], yc - 0.175, g3[2], yc + 0.175)
+        via(cell, g3[0], yc - 0.175, g3[2], yc + 0.175, MET1, MET2)
+
+    # M4: two rows of 41 fingers of 2 um / 0.5 um, gate VBSF; fingers 20 and 21 of the
+    # first row are M4R, whose drain strip is tied to the gate bar above it
+    m4 = [Row(cell, M4_X, BUFFER_Y + k * 2.65, 2.0, 0.5, 41) for k in range(2)]
+    for k, row in enumerate(m4):
+        row.bus(list(range(0, 42, 2)), row.y0 + 0.1, row.y0 + 0.85)     # VSS
+        if k == 0:
+            row.bus([i for i in range(1, 21, 2)], row.y0 + 1.15, row.y1 - 0.1, x1=row.strips[20] + 0.2)
+            row.bus([i for i in range(23, 42, 2)], row.y0 + 1.15, row.y1 - 0.1, x0=row.strips[22] - 0.2)
+            x = row.strips[21]
+            box(cell, MET1, x - 0.13, row.y1, x + 0.13, row.y1 + 0.3)
+        else:
+            row.bus(list(range(1, 42, 2)), row.y0 + 1.15, row.y1 - 0.1)
+    vbsf = strap(cell, MET2, 157.7, 46.0, 158.5, m4[1].bars["top"][3])
+    for bar in [m4[0].bars["bottom"]] + [row.bars["top"] for row in m4]:
+        yc = (bar[1] + bar[3]) / 2
+        box(cell, MET1, bar[2], yc - 0.115, vbsf[2], yc + 0.115)
+        box(cell, MET1, vbsf[0], yc - 0.175, vbsf[2], yc + 0.175)
+        via(cell, vbsf[0], yc - 0.175, vbsf[2], yc + 0.175, MET1, MET2)
+    # VBSF from its bypass plate, on met4 and down
+    box(cell, MET4, 157.7, CB2_AT[1] + 20.0, 160.0, 47.6)
+    via(cell, 157.7, 46.0, 160.0, 47.6, MET2, MET4)
+
+    # MET3 STRAPS: OUT up to the OUT bus, VDD up to met4, VSS down to the bypass plate
+    box(cell, MET3, *OUT_BUS)
+    for j in range(6):
+        xc = M3_X + 0.8 + 1.6 * j
+        if j % 2 == 0:
+            s = strap(cell, MET3, xc - 0.4, BUFFER_Y + 0.1, xc + 0.4, OUT_BUS[3])
+            for row in m3:
+                join(cell, s, (row.x0, row.y0 + 0.1, row.x1, row.y0 + 2.3), MET2, MET3)
+        else:
+            s = strap(cell, MET3, xc - 0.4, BUFFER_Y + 2.6, xc + 0.4, 60.3)
+            for row in m3:
+                join(cell, s, (row.x0, row.y0 + 2.6, row.x1, row.y1 - 0.1), MET2, MET3)
+            via(cell, xc - 0.4, 59.3, xc + 0.4, 60.3, MET3, MET4)
+    box(cell, MET4, M3_X - 0.5, 59.0, M3_X + 9.5, 104.5)
+    for j in range(21):
+        xc = M4_X + 0.8 + 1.6 * j
+        if j % 2 == 0:
+            s = strap(cell, MET3, xc - 0.4, BUFFER_Y + 1.15, xc + 0.4, OUT_BUS[3])
+            for k, row in enumerate(m4):
+                if k == 0 and row.strips[20] - 0.1 < xc + 0.4 and xc - 0.4 < row.strips[22] + 0.1:
+                    continue
+                join(cell, s, (row.x0, row.y0 + 1.15, row.x1, row.y1 - 0.1), MET2, MET3)
+        else:
+            s = strap(cell, MET3, xc - 0.4, BYPASS_PLATE[3] - 0.5, xc + 0.4, m4[1].y0 + 0.85)
+            for row in m4:
+                join(cell, s, (row.x0, row.y0 + 0.1, row.x1, row.y0 + 0.85), MET2, MET3)
+            via(cell, xc - 0.4, BUFFER_RING[1], xc + 0.4, BUFFER_RING[1] + 0.45, MET1, MET3)
+    tap_ring(cell, *BUFFER_RING)
+
+    # RF_OUT: the OUT bus up to met4 and out to the right edge
+    via(cell, 150.0, OUT_BUS[1], 158.0, OUT_BUS[3], MET3, MET4)
+    nets["RF_OUT"] = strap(cell, MET4, 150.0, OUT_BUS[1], 172.0, OUT_BUS[3])
+    return nets
+
+
+DECAP_AT = [(2.0 + 26.0 * i, 110.0 + 26.0 * j) for j in range(6) for i in range(6)]
+CORE = (-4.0, -4.0, 176.0, 269.2)
+FRAME = 1.0       # VSS met3 ring on the core's edge
+
+
+def decoupling(cell):
+    """The VDD decoupling of lna_tank: 36 MIMs, VSS below on one met3 sheet, VDD above on
+    one met4 sheet that also collects the supply of every block."""
+    for x, y in DECAP_AT:
+        mim(cell, x, y, 25.0, 25.0)
+    box(cell, MET3, 1.8, 109.8, VSS_SPINE[2], CORE[3])
+    box(cell, MET3, *VSS_SPINE)
+    box(cell, MET4, 2.0, 104.5, 157.0, 265.0)
+    box(cell, MET4, CORE[0], 112.0, 2.0, 122.0)
+    via(cell, 2.0, 105.0, 51.0, 107.5, MET3, MET4)
+    box(cell, MET5, 92.0, 33.5, 93.6, 107.1)
+    via(cell, 92.0, 105.5, 93.6, 107.1, MET4, MET5)
+
+
+def input_stage(cell):
+    """Cc, RB, Cex, M1 and M2 (lna_input), and the replica row of lna_bias beside M1.
+    Returns the nets' anchor boxes."""
+    nets = {}
+
+    # M1 ROWS
+    rows = [Row(cell, M1_X, M1_Y + k * ROW_PITCH, 3.5, 0.15, M1_FINGERS, dummies=1, bridge=k < M1_ROWS - 1)
+            for k in range(M1_ROWS)]
+    n = len(rows[0].strips)
+    for row in rows:
+        row.bus([0] + list(range(1, n - 1, 2)) + [n - 1], row.y0 + 0.1, row.y0 + 1.6)
+        row.bus(list(range(2, n - 2, 2)), row.y0 + 1.9, row.y1 - 0.1)
+    bars = [rows[0].bars["bottom"]] + [row.bars["top"] for row in rows]
+
+    # M1 GATE: bars joined by met2 straps at both ends
+    left = strap(cell, MET2, 53.4, bars[0][1], 54.2, bars[-1][3])
+    right = strap(cell, MET2, 66.6, bars[0][1], 67.4, bars[-1][3])
+    for bar in bars:
+        yc = (bar[1] + bar[3]) / 2
+        box(cell, MET1, 53.4, yc - 0.115, 67.4, yc + 0.115)
+        for side in (left, right):
+            box(cell, MET1, side[0], yc - 0.175, side[2], yc + 0.175)
+            via(cell, side[0], yc - 0.175, side[2], yc + 0.175, MET1, MET2)
+    nets["G"] = left
+
+    # M2 ROWS: gate at VC, source X, drain TANK
+    cascode = [Row(cell, M2_X, M2_Y + k * ROW_PITCH, 3.5, 0.15, 25) for k in range(2)]
+    n2 = len(cascode[0].strips)
+    for row in cascode:
+        row.bus(list(range(0, n2, 2)), row.y0 + 0.1, row.y0 + 1.6)
+        row.bus(list(range(1, n2, 2)), row.y0 + 1.9, row.y1 - 0.1)
+    vc = strap(cell, MET2, 67.1, cascode[0].bars["bottom"][1], 67.9, cascode[1].bars["top"][3])
+    for bar in [cascode[0].bars["bottom"]] + [row.bars["top"] for row in cascode]:
+        yc = (bar[1] + bar[3]) / 2
+        box(cell, MET1, bar[0], yc - 0.115, vc[2], yc + 0.115)
+        box(cell, MET1, vc[0], yc - 0.175, vc[2], yc + 0.175)
+        via(cell, vc[0], yc - 0.175, vc[2], yc + 0.175, MET1, MET2)
+    nets["VC"] = vc
+
+    # MET3 STRAPS: X from M1's drains to M2's sources; SRC below, TANK above
+    src_bus = strap(cell, MET3, *SRC_BUS)
+    tank_bus = strap(cell, MET3, M2_X, TANK_BUS_Y[0], M2_X + 13.0, TANK_BUS_Y[1])
+    for j, xc in enumerate(STRAP_X):
+        if j % 2 == 0:
+            s = strap(cell, MET3, xc - 0.4, rows[0].y0 + 1.9, xc + 0.4, cascode[-1].y0 + 1.6)
+            for row in rows:
+                join(cell, s, (row.x0, row.y0 + 1.9, row.x1, row.y1 - 0.1), MET2, MET3)
+            for row in cascode:
+                join(cell, s, (row.x0, row.y0 + 0.1, row.x1, row.y0 + 1.6), MET2, MET3)
+        else:
+            s = strap(cell, MET3, xc - 0.4, SRC_BUS[1], xc + 0.4, rows[-1].y0 + 1.6)
+            for row in rows:
+                join(cell, s, (row.x0, row.y0 + 0.1, row.x1, row.y0 + 1.6), MET2, MET3)
+            t = strap(cell, MET3, xc - 0.4, cascode[0].y0 + 1.9, xc + 0.4, 62.0)
+            for row in cascode:
+                join(cell, t, (row.x0, row.y0 + 1.9, row.x1, row.y1 - 0.1), MET2, MET3)
+            via(cell, xc - 0.4, 60.5, xc + 0.4, 62.0, MET3, MET4)
+    nets["SRC"] = src_bus
+    nets["TANK"] = tank_bus
+    tap_ring(cell, *COLUMN_RING)
+
+    # DC BLOCK: four MIMs, top plates on G, bottom plates on RFIN
+    for cx, cy in ((3.0, 20.0), (26.3, 20.0), (3.0, 43.3), (26.3, 43.3)):
+        mim(cell, cx, cy, 22.3, 22.3)
+    box(cell, MET3, 2.8, 19.8, 48.8, 65.8)
+    box(cell, MET4, 3.0, 20.0, 48.6, 65.6)
+    nets["RFIN"] = (0.0, 19.8, 2.8, 65.8)
+    box(cell, MET3, *nets["RFIN"])
+    # G from the top plates to M1's left strap
+    box(cell, MET4, 48.6, 29.0, 54.2, 31.0)
+    via(cell, 52.6, 29.0, 54.2, 31.0, MET2, MET4)
+
+    # CEX: gate to source, bottom plate merged with the source bus
+    mim(cell, 42.2, 1.0, 9.2, 9.2)
+    box(cell, MET4, 44.0, 10.2, 46.0, 20.0)
+
+    # GATE BIAS RESISTOR: VB below, G above
+    heads = resistor(cell, 50.2, 21.0, 0.35, 12.0)
+    top = heads[1]
+    box(cell, MET1, top[0], top[1], top[2], top[3])
+    via(cell, 50.1, top[1] + 0.3, 50.65, top[1] + 1.2, MET1, MET2)
+    box(cell, MET2, 50.1, top[1] + 0.3, 54.2, top[1] + 1.2)
+    bottom = heads[0]
+    via(cell, 50.1, bottom[1] + 0.2, 50.65, bottom[1] + 1.4, MET1, MET2)
+    nets["VB"] = strap(cell, MET2, 50.1, 12.6, 50.9, bottom[1] + 1.4)
+    return nets
+
+
+def core():
+    cell = layout.create_cell("lna_core")
+    nets = {}
+    for block in (input_stage, bias, tank, buffer):
+        for name, anchor in block(cell).items():
+            nets.setdefault(name, anchor)
+    decoupling(cell)
+
+    # FRAME: a VSS met3 ring round the core. Magic's DRC crashed now and then on a
+    # met3 edge near a MIM that faced the plane's outer space tile; the ring closes it.
+    x0, y0, x1, y1 = CORE
+    for b in ((x0, y0, x1, y0 + FRAME), (x0, y1 - FRAME, x1, y1), (x0, y0, x0 + FRAME, y1), (x1 - FRAME, y0, x1, y1)):
+        box(cell, MET3, *b)
+    box(cell, MET3, BYPASS_PLATE[0], y0, BYPASS_PLATE[2], BYPASS_PLATE[1])
+
+    # PINS on the core's edges: met4 or met2 across the ring, VSS on the ring
+    via(cell, 0.2, 21.0, 2.4, 64.6, MET3, MET4)
+    box(cell, MET4, x0, 21.0, 2.4, 64.6)
+    box(cell, MET3, 55.0, 0.0, 66.0, SRC_BUS[1])
+    via(cell, 55.0, 0.5, 66.0, 8.0, MET3, MET4)
+    box(cell, MET4, 55.0, y0, 66.0, 8.0)
+    via(cell, 82.5, 0.4, 83.3, 1.6, MET3, MET4)
+    box(cell, MET4, 82.5, y0, 83.3, 1.6)
+    box(cell, MET4, 150.0, OUT_BUS[1], x1, OUT_BUS[3])
+    for line in (B0_LINE, B1_LINE):
+        box(cell, MET2, line[2], line[1], x1, line[3])
+    pins = {
+        "RFIN": (MET4, (x0, 21.0, x0 + 2.0, 64.6)),
+        "SRC": (MET4, (55.0, y0, 66.0, y0 + 2.0)),
+        "TANK": (MET4, (x0, 81.0, x0 + 2.0, 90.0)),
+        "RF_OUT": (MET4, (x1 - 2.0, OUT_BUS[1], x1, OUT_BUS[3])),
+        "IREF": (MET4, (82.5, y0, 83.3, y0 + 2.0)),
+        "B0": (MET2, (x1 - 2.0, B0_LINE[1], x1, B0_LINE[3])),
+        "B1": (MET2, (x1 - 2.0, B1_LINE[1], x1, B1_LINE[3])),
+        "VDD": (MET4, (x0, 112.0, x0 + 2.0, 122.0)),
+        "VSS": (MET3, (BYPASS_PLATE[0], y0, BYPASS_PLATE[2], y0 + FRAME)),
+    }
+    for name, (layer, b) in pins.items():
+        label(cell, layer, name, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, *b)
+    return cell
+
+
+if __name__ == "__main__":
+    core()
+    layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna_core.gds")
+
