@@ -4,11 +4,14 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG = signoff/lna.toml
 BENCHES = sp noise tone func
-BLOCKS = blk_mirror blk_gm3 blk_tank
 CORNERS = tt ss_hot ss_cold ff_cold
 DATE := $(shell date -u +%Y-%m-%d)
 
-.PHONY: all gds typical results test pytest signoff pending blocks twotone clean
+CROSSINGS = ss_cold_high_supply ff_hot_low_supply_low_passives ff_hot_low_supply_high_passives \
+	ss_hot_high_passives ss_cold_low_passives ff_cold_low_passives tt_low_passives tt_high_passives \
+	ff_cold_low_supply
+
+.PHONY: all gds typical results test pytest signoff pending blocks twotone crossings clean
 
 all: results
 
@@ -45,11 +48,20 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -v -E '^\s*(#|$$)' signoff/pending
 
-# DESIGN AIDS: block benches at the four corners
+# DESIGN AIDS: block benches at the four corners; the mirror and gm3 benches read
+# device currents and inner nodes, so they run on the schematic
 blocks: gds
-	for bench in $(BLOCKS); do for corner in $(CORNERS); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --samples 0 --out build/blocks/$$bench.$$corner || exit 1; \
-	done; done
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) blk_mirror blk_gm3 --schematic --corner $$corner --samples 0 --out build/blocks/schematic.$$corner || exit 1; \
+	  $(SIGNOFF) sim $(CONFIG) blk_tank --corner $$corner --samples 0 --out build/blocks/blk_tank.$$corner || exit 1; \
+	done
+
+# CROSSINGS: each block's shortest bench at the crossings of the specification's ranges
+crossings: gds
+	for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml blk_mirror --schematic --corner $$corner --samples 0 --out build/crossings/schematic.$$corner || exit 1; \
+	  $(SIGNOFF) sim benches/crossings.toml blk_tank sp noise func --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
+	done
 
 # TWO TONES: 2.440 and 2.450 GHz at the typical corner
 twotone: gds

@@ -5,12 +5,13 @@ Kelvane whole circuit: power-up, idle current, then a -30 dBm tone at 2.44 GHz
 vdd vdd_s 0 dc {vdd} pwl(0 0 100n {vdd})
 iref 0 iref dc 390u pwl(0 0 50n 0 150n 390u)
 
-* TONE: -30 dBm available from 500 ns (cycle 1220)
-.param f0=2.44e9 ton={1220/f0}
+* TONE: -30 dBm available from 820 ns (cycle 2001), once the gate's RC from VB
+* has settled at the high poly and MIM corners
+.param f0=2.44e9 ton={2001/f0}
 bemf emf 0 V = (time >= ton ? 1 : 0) * sqrt(8*50*1e-3) * pow(10, -30/20) * sin(2*pi*f0*time)
 
 .control
-tran 5p 600n 0 10p
+tran 5p 900n 0 10p
 write func.raw v(emf) v(port2) i(vdd)
 .endc
 .end
