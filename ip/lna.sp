@@ -1,4 +1,3 @@
-* Kelvane LNA: the core with its coils and route estimates
 .include lna_coil.sp
 .include lna_core.sp
 

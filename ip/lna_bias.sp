@@ -1,12 +1,3 @@
-* Current-mirror bias with a cascode replica
-*
-* IREF enters a replica of the input stage, six M1 units under a three-finger
-* M2 copy, whose top node is tied to the units' gates. M1 and its replica then
-* sit at nearly the same V_DS, set by VC, and I(M1) stays within 3 % of
-* (100/6) IREF over the corners.
-* VB is the replica's gate voltage through a 100 MHz RC filter, which keeps the
-* reference's and the replica's noise off M1's gate.
-
 .subckt lna_bias IREF VB VC VBSF VDD VSS
 
 * M1 REPLICA: six units of the input device on M1's finger grid beside its first
@@ -25,10 +16,12 @@ XDM1 YS YS YS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7
 * V_DS about 40 mV above the replica's. I(M1)/(100/6 IREF) is then centred on 1.
 XRS YS VSS sky130_fd_pr__res_generic_po W=2 L=0.35
 
-* M2 REPLICA: 6/100 of M2, gate at VC like M2
+* M2 REPLICA: 6/100 of M2, gate at VC like M2, so that M1 and its replica sit at
+* nearly the same V_DS
 XM2R IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10.5 nf=3 ad=2.21 as=2.21 pd=15.26 ps=15.26
 
-* VB FILTER: 2 kohm into the 0.8 pF bypass
+* VB FILTER: 2 kohm into the 0.8 pF bypass, a 100 MHz pole that keeps the
+* reference's and the replica's noise off M1's gate
 XRF IREF VB VSS sky130_fd_pr__res_high_po W=0.35 L=1.2
 
 * PFET COPY: two M1 units sink about I(M1)/50 from the pfet diode; two separate

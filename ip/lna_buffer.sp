@@ -1,5 +1,3 @@
-* Source-follower output buffer
-
 .subckt lna_buffer IN OUT VBSF VDD VSS
 
 * GATE STOPPER: about 105 ohm with its contact heads; damps the follower's negative

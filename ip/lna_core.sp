@@ -1,4 +1,3 @@
-* Kelvane core: the four blocks, as drawn by layout/lna_core.py
 .include lna_input.sp
 .include lna_bias.sp
 .include lna_tank.sp

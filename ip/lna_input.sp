@@ -1,13 +1,3 @@
-* Inductively degenerated cascode input stage
-*
-* The intercept is set by a gate-source MIM (Cex) added to the noise-optimal M1.
-* Cex lowers wT, and with it the matched stage's Gm (45 mS), so that the drain
-* current swing stays inside M1's 6.4 mA bias up to the intercept, while W keeps
-* the value 1/(3 w L Cox Rs) and Ls and Lg keep the 50 ohm match. M1 runs on the
-* compressive side of its gm3 null (benches/blk_gm3.sp).
-* M1 is 100 separate unit fingers so that each draws its own mismatch and the
-* replica in lna_bias is built from the same unit.
-
 * INPUT DEVICE ROW: 20 unit fingers of 3.5 um sharing 0.33 um strips, a dummy
 * at each end on the row's source
 .subckt lna_m1_row D G S VSS
@@ -47,14 +37,17 @@ XCC3 G RFIN sky130_fd_pr__cap_mim_m3_1 W=22.3 L=22.3
 * GATE BIAS: about 12 kohm, so its noise share stays within the 0.1-0.2 dB budgeted
 XRB VB G VSS sky130_fd_pr__res_high_po W=0.35 L=12
 
-* M1: 100 x 3.5 um = 350 um, the power-constrained noise optimum 1/(3 w L Cox Rs)
+* M1: 100 x 3.5 um = 350 um, the power-constrained noise optimum 1/(3 w L Cox Rs),
+* as separate units so that each draws its own mismatch like the replica's
 XR0 X G SRC VSS lna_m1_row
 XR1 X G SRC VSS lna_m1_row
 XR2 X G SRC VSS lna_m1_row
 XR3 X G SRC VSS lna_m1_row
 XR4 X G SRC VSS lna_m1_row
 
-* CEX: 0.17 pF gate to source, a third of Cgs
+* CEX: 0.17 pF gate to source, a third of Cgs. It lowers wT and with it the matched
+* Gm (45 mS), so that M1's drain current swing stays inside its 6.4 mA bias up to
+* the intercept while W and the 50 ohm match are kept.
 XCEX G SRC sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2
 
 * M2 CASCODE: half of M1 (two rows of 25 fingers of 3.5 um), gate at VC from the

@@ -1,19 +1,17 @@
-* Drain LC tank with a two-bit MIM bank
-*
-* RL and the fixed MIM return to VDD, the node that Ld returns to, so the main
-* LC loop closes on chip. Only the small bank returns to VSS, with the VDD
-* decoupling beside it.
-
 .subckt lna_tank TANK B0 B1 VDD VSS
 
-* LOAD: 4 x 356 ohm in parallel, with the coil's loss 60 ohm at the drain (Q_L 3.3)
+* LOAD: 4 x 356 ohm in parallel, with the coil's loss 60 ohm at the drain (Q_L 3.3).
+* RL and the fixed MIMs return to VDD, where Ld returns, so the main LC loop
+* closes on chip; only the bank returns to VSS.
 XRL0 TANK VDD VSS sky130_fd_pr__res_high_po W=5.73 L=5.0
 XRL1 TANK VDD VSS sky130_fd_pr__res_high_po W=5.73 L=5.0
 XRL2 TANK VDD VSS sky130_fd_pr__res_high_po W=5.73 L=5.0
 XRL3 TANK VDD VSS sky130_fd_pr__res_high_po W=5.73 L=5.0
 
-* FIXED CAPACITANCE: 2.3 pF; with the devices' and the off bank's 0.5 pF the codes
-* sit at 2.75, 2.52, 2.35 and 2.22 GHz at tt
+* FIXED CAPACITANCE: 2.3 pF; with the devices', the off bank's and the drawn
+* wiring's 0.8 pF the extracted codes sit at 2.61, 2.40, 2.25 and 2.12 GHz at tt.
+* S21 at 2.44 GHz peaks with the tank a few % above the band, so the trim takes
+* code 0 at tt.
 XCF0 TANK VDD sky130_fd_pr__cap_mim_m3_1 W=24.0 L=24.0
 XCF1 TANK VDD sky130_fd_pr__cap_mim_m3_1 W=24.0 L=24.0
 

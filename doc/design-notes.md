@@ -1,8 +1,10 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. The circuit figures are
-schematic, from `signoff sim signoff/lna.toml BENCH --corner CORNER` runs on 2026-12-25 on the
-circuit as it then stood. The first-cut IIP3 and compression figures came from a scratch
+Each entry is a failure met while designing, with its cause and the fix. The circuit figures in
+the section Circuit are schematic, from `signoff sim signoff/lna.toml BENCH --corner CORNER` runs
+on 2026-12-25 on the circuit as it then stood. Those in the sections Bypasses and Layout come from
+the same command on 2026-12-25, on the schematic where the entry says so and otherwise on the
+core extracted from layout/lna_core.py as it then stood. The first-cut IIP3 and compression figures came from a scratch
 stepped-tone deck read by a scratch script, neither of which is kept; the later ones from
 benches/tone.sp and kelvane.tone. The figures on the measurement code come from the ideal-element
 test decks in tests/cases/.
@@ -42,6 +44,54 @@ test decks in tests/cases/.
   1.4 V of V_DS lifts M1's V_DS 30 to 60 mV above its replica's, which pulls the other way.
   Fix: 8.4 ohm of res_generic_po under the replica's sources, about half of the scaled 17.5 ohm.
   I(M1)/(100/6 IREF) now reads 0.979 to 1.030 over the corners.
+
+## Bypasses
+
+- **The cascode gate and the supply were weak AC grounds.** 0.8 pF on VC is about 81 ohm at
+  2.44 GHz, and 25 pF of decoupling sat in the drain current's loop. Raising both lifts S21
+  everywhere, but ff_cold (most gain) rises towards the project's 13.5 dB ceiling while ss_hot
+  (least gain) gains most from the decoupling, because its trimmed code puts more bank
+  capacitance in the loop. We swept both on the schematic with sp at ss_hot and ff_cold:
+
+  | VC bypass | decoupling | ss_hot S21, lowest | ff_cold S21, highest |
+  |---|---|---|---|
+  | 0.8 pF | 25 pF | 9.05 dB | 13.02 dB |
+  | 0.8 pF | 50 pF | 9.38 dB | 13.13 dB |
+  | 3.2 pF | 25 pF | 9.32 dB | 13.28 dB |
+  | 3.2 pF | 45 pF | 9.62 dB | 13.38 dB |
+  | 3.2 pF | 50 pF | 9.65 dB | 13.39 dB |
+  | 8 pF | 50 pF | 9.71 dB | 13.45 dB |
+
+  Fix: 3.2 pF on VC and 45 pF of decoupling (36 MIMs of 25 um). On the schematic that is 1.62 dB
+  above the 8 dB limit at ss_hot and 0.12 dB under the ceiling at ff_cold. The drawn core then
+  reads 9.22 dB at ss_hot and 12.93 dB at ff_cold, so the extraction leaves 1.22 dB and 0.57 dB.
+
+## Layout
+
+- **M2's drains reached no pin.** LVS found the cascode's drain net apart from TANK: the met3
+  straps over M2 stopped at the TANK bus and never rose to the TANK plate on met4. Fix: the
+  straps run up to the plate with via3 at their tops.
+- **Two gate bars drawn on one band.** The pfet rows of the VC copy (4 um fingers) and the VBSF
+  copy (3.75 um) share a gate band, and each drew its own contacted bar, so the licon and mcon
+  rows overlapped out of step. Fix: the upper row reaches down into the lower row's bar and draws
+  none of its own.
+- **A 0.3 um res_high_po is no resistor to Magic.** Magic takes 0.08 um of the body at each head
+  as terminal, so the gate stopper's 0.3 um body read 0.14 um wide and failed poly.1a, and its
+  heads' li came within 0.14 um. Fix: the body is 0.6 um long, about 105 ohm with its heads
+  instead of 90 ohm.
+- **The switch sources reached VSS only through the substrate.** Their taps sat under each row
+  with no metal to the rest of VSS, which signoff's LVS refuses. Fix: met2 from each tap to the
+  VSS spine on met3.
+- **Magic's DRC crashed about one run in four.** It segfaulted inside a met3-to-MIM spacing check
+  (the 1.34 um rule with surround_ok) on a met3 edge that faced the plane's outer space tile; the
+  same GDS passed in other runs. Small cells never crashed, and moving a via4 off a MIM plate did
+  not help. Fix: a met3 VSS ring round the core, so that no such edge faces the outer space; the
+  pins cross it on met4 or met2. With the ring the same check ran 24 times without a crash.
+- **The extracted tank sat 5 % low.** The TANK plate over the VDD, N0 and N1 plates and the
+  cascode's wiring add about 0.3 pF, so the trim moved from code 1 to code 0 at tt. We tried a
+  smaller fixed MIM (22.6 um for 24 um, 2.04 pF): the trim went back to code 1 at tt, but S21
+  fell at every corner (ss_hot 9.07 to 8.71 dB, ff_cold 12.63 to 12.17 dB), because the whole
+  chain's S21 at 2.44 GHz peaks with the tank tuned 3 to 7 % above the band. We kept 24 um.
 
 ## Benches and measurement code
 
