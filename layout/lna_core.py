@@ -182,6 +182,15 @@ def gate_bar(cell, x0, x1, y):
     return (x0, y, x1, y + 0.33)
 
 
+def tap_bar(cell, bar, x0, x1):
+    # the gate bar's met1 out to a met2 strap over x0..x1, with a via1 pad there
+    yc = (bar[1] + bar[3]) / 2
+    box(cell, MET1, min(x0, bar[0]), yc - 0.115, max(x1, bar[2]), yc + 0.115)
+    box(cell, MET1, x0, yc - 0.175, x1, yc + 0.175)
+    via(cell, x0, yc - 0.175, x1, yc + 0.175, MET1, MET2)
+    return yc
+
+
 def tap_strip(cell, x0, y0, x1, y1, kind="p"):
     # a contacted substrate (p) or well (n) tap, li and met1 over it
     box(cell, TAP, x0, y0, x1, y1)
@@ -312,10 +321,7 @@ def bias(cell):
     replica.bus([2, 4, 6], 16.5, 17.9, x1=77.71)                  # Y
     iref = strap(cell, MET2, 56.8, 13.3, 57.6, replica.bars["top"][3])
     for bar in replica.bars.values():
-        yc = (bar[1] + bar[3]) / 2
-        box(cell, MET1, iref[0], yc - 0.115, bar[0], yc + 0.115)
-        box(cell, MET1, iref[0], yc - 0.175, iref[2], yc + 0.175)
-        via(cell, iref[0], yc - 0.175, iref[2], yc + 0.175, MET1, MET2)
+        tap_bar(cell, bar, iref[0], iref[2])
     box(cell, MET2, 56.8, 13.3, 83.3, 13.7)                        # IREF line
     box(cell, MET2, 50.1, 12.6, 84.8, 13.0)                        # VB line
 
@@ -332,10 +338,7 @@ def bias(cell):
     vc = strap(cell, MET2, 71.0, 20.0, 71.8, 46.5)
     box(cell, MET2, 67.1, 45.7, 71.8, 46.5)
     bar = m2r.bars["top"]
-    yc = (bar[1] + bar[3]) / 2
-    box(cell, MET1, vc[0], yc - 0.115, bar[0], yc + 0.115)
-    box(cell, MET1, vc[0], yc - 0.175, vc[2], yc + 0.175)
-    via(cell, vc[0], yc - 0.175, vc[2], yc + 0.175, MET1, MET2)
+    tap_bar(cell, bar, vc[0], vc[2])
     nets["VC"] = vc
 
     # VB FILTER RESISTOR: IREF above, VB below
@@ -356,10 +359,7 @@ def bias(cell):
     copy.bus([2], 7.9, 9.4, x1=91.7)
     box(cell, MET2, 84.0, 9.5, 84.8, 13.0)
     bar = copy.bars["top"]
-    yc = (bar[1] + bar[3]) / 2
-    box(cell, MET1, 84.0, yc - 0.115, bar[0], yc + 0.115)
-    box(cell, MET1, 84.0, yc - 0.175, 84.8, yc + 0.175)
-    via(cell, 84.0, yc - 0.175, 84.8, yc + 0.175, MET1, MET2)
+    tap_bar(cell, bar, 84.0, 84.8)
     via(cell, 84.0, 10.1, 85.6, 11.7, MET2, MET5)
     box(cell, MET5, 84.0, 10.1, 168.8, 11.7)
 
@@ -377,10 +377,7 @@ def bias(cell):
         via(cell, 98.55, y0, 99.0, y1, MET1, MET2)
     box(cell, MET2, 90.9, 7.9, 91.7, 26.3)                        # P strap
     bar = mirror.bars["bottom"]
-    yc = (bar[1] + bar[3]) / 2
-    box(cell, MET1, 90.9, yc - 0.115, bar[0], yc + 0.115)
-    box(cell, MET1, 90.9, yc - 0.175, 91.7, yc + 0.175)
-    via(cell, 90.9, yc - 0.175, 91.7, yc + 0.175, MET1, MET2)
+    tap_bar(cell, bar, 90.9, 91.7)
     # VC up on met3, to M2R and the diode on met2, to its bypass on met4
     via(cell, 96.2, 24.3, 97.0, 25.9, MET2, MET3)
     box(cell, MET3, 96.2, 24.3, 97.0, 38.0)
@@ -403,10 +400,7 @@ def bias(cell):
     box(cell, MET1, BIAS_RING[0] + 0.45, 22.9, 74.0, 23.35)
     diode.bus([0], 24.1, 25.2, x0=71.0, x1=74.6)
     bar = diode.bars["top"]
-    yc = (bar[1] + bar[3]) / 2
-    box(cell, MET1, 71.0, yc - 0.115, bar[0], yc + 0.115)
-    box(cell, MET1, 71.0, yc - 0.175, 71.8, yc + 0.175)
-    via(cell, 71.0, yc - 0.175, 71.8, yc + 0.175, MET1, MET2)
+    tap_bar(cell, bar, 71.0, 71.8)
 
     tap_ring(cell, *BIAS_RING)
 
@@ -499,10 +493,7 @@ def tank(cell):
         via(cell, 142.8, y, 143.6, y + 0.42, MET1, MET3)
         box(cell, MET1, pu.strips[1] - 0.13, y, PU_RING[2] - 0.45, y + 0.42)
         bar = pu.bars["top"]
-        yc = (bar[1] + bar[3]) / 2
-        box(cell, MET1, bar[0], yc - 0.115, 146.8, yc + 0.115)
-        box(cell, MET1, 146.0, yc - 0.175, 146.8, yc + 0.175)
-        via(cell, 146.0, yc - 0.175, 146.8, yc + 0.175, MET1, MET2)
+        yc = tap_bar(cell, bar, 146.0, 146.8)
         box(cell, MET2, 146.0, yc - 0.175, 146.8, line[3])
     via(cell, 144.0, PU_RING[3] - 0.45, 148.0, PU_RING[3], MET1, MET4)
     box(cell, MET4, 144.0, PU_RING[3] - 0.45, 148.0, 104.5)
@@ -534,10 +525,7 @@ def buffer(cell):
         row.bus(list(range(0, 21, 2)), row.y0 + 0.1, row.y0 + 2.3)        # OUT
         row.bus(list(range(1, 21, 2)), row.y0 + 2.6, row.y1 - 0.1)        # VDD
     for bar in [m3[0].bars["bottom"]] + [row.bars["top"] for row in m3]:
-        yc = (bar[1] + bar[3]) / 2
-        box(cell, MET1, g3[0], yc - 0.115, bar[0], yc + 0.115)
-        box(cell, MET1, g3[0], yc - 0.175, g3[2], yc + 0.175)
-        via(cell, g3[0], yc - 0.175, g3[2], yc + 0.175, MET1, MET2)
+        tap_bar(cell, bar, g3[0], g3[2])
 
     # M4: two rows of 41 fingers of 2 um / 0.5 um, gate VBSF; fingers 20 and 21 of the
     # first row are M4R, whose drain strip is tied to the gate bar above it
@@ -553,10 +541,7 @@ def buffer(cell):
             row.bus(list(range(1, 42, 2)), row.y0 + 1.15, row.y1 - 0.1)
     vbsf = strap(cell, MET2, 157.7, 46.0, 158.5, m4[1].bars["top"][3])
     for bar in [m4[0].bars["bottom"]] + [row.bars["top"] for row in m4]:
-        yc = (bar[1] + bar[3]) / 2
-        box(cell, MET1, bar[2], yc - 0.115, vbsf[2], yc + 0.115)
-        box(cell, MET1, vbsf[0], yc - 0.175, vbsf[2], yc + 0.175)
-        via(cell, vbsf[0], yc - 0.175, vbsf[2], yc + 0.175, MET1, MET2)
+        tap_bar(cell, bar, vbsf[0], vbsf[2])
     # VBSF from its bypass plate, on met4 and down
     box(cell, MET4, 157.7, CB2_AT[1] + 20.0, 160.0, 47.6)
     via(cell, 157.7, 46.0, 160.0, 47.6, MET2, MET4)
@@ -633,11 +618,8 @@ def input_stage(cell):
     left = strap(cell, MET2, 53.4, bars[0][1], 54.2, bars[-1][3])
     right = strap(cell, MET2, 66.6, bars[0][1], 67.4, bars[-1][3])
     for bar in bars:
-        yc = (bar[1] + bar[3]) / 2
-        box(cell, MET1, 53.4, yc - 0.115, 67.4, yc + 0.115)
         for side in (left, right):
-            box(cell, MET1, side[0], yc - 0.175, side[2], yc + 0.175)
-            via(cell, side[0], yc - 0.175, side[2], yc + 0.175, MET1, MET2)
+            tap_bar(cell, bar, side[0], side[2])
     nets["G"] = left
 
     # M2 ROWS: gate at VC, source X, drain TANK
@@ -648,10 +630,7 @@ def input_stage(cell):
         row.bus(list(range(1, n2, 2)), row.y0 + 1.9, row.y1 - 0.1)
     vc = strap(cell, MET2, 67.1, cascode[0].bars["bottom"][1], 67.9, cascode[1].bars["top"][3])
     for bar in [cascode[0].bars["bottom"]] + [row.bars["top"] for row in cascode]:
-        yc = (bar[1] + bar[3]) / 2
-        box(cell, MET1, bar[0], yc - 0.115, vc[2], yc + 0.115)
-        box(cell, MET1, vc[0], yc - 0.175, vc[2], yc + 0.175)
-        via(cell, vc[0], yc - 0.175, vc[2], yc + 0.175, MET1, MET2)
+        tap_bar(cell, bar, vc[0], vc[2])
     nets["VC"] = vc
 
     # MET3 STRAPS: X from M1's drains to M2's sources; SRC below, TANK above
