@@ -6,12 +6,14 @@ CONFIG = signoff/lna.toml
 BENCHES = sp noise tone func
 CORNERS = tt ss_hot ss_cold ff_cold
 DATE := $(shell date -u +%Y-%m-%d)
+comma := ,
+space := $(empty) $(empty)
 
 CROSSINGS = ss_cold_high_supply ff_hot_low_supply_low_passives ff_hot_low_supply_high_passives \
 	ss_hot_high_passives ss_cold_low_passives ff_cold_low_passives tt_low_passives tt_high_passives \
 	ff_cold_low_supply
 
-.PHONY: all gds typical results test pytest signoff pending blocks twotone crossings clean
+.PHONY: all gds picture typical results table test pytest signoff pending blocks twotone crossings clean
 
 all: results
 
@@ -25,12 +27,22 @@ results: typical
 	$(PYTHON) -m kelvane.results --run "make results on $(DATE)" --corners tt build/typical/*/spec/values.csv > build/results_tt.md
 	cat build/results_tt.md
 
+# CORNER TABLE: every row at the four corners with its worst, from the last signoff run
+table:
+	$(PYTHON) -m kelvane.results --run "signoff run $(CONFIG), read on $(DATE)" --corners $(subst $(space),$(comma),$(CORNERS)) \
+	  --limits signoff/lna.limits.toml --limits $(CONFIG) build/signoff/lna/spec/values.csv > build/results.md
+	cat build/results.md
+
 # LAYOUT: the drawn core, from its klayout.db script
 gds: build/gds/lna_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/lna_core.py $@
+
+# LAYOUT PICTURE for the datasheet
+picture: gds
+	$(KLAYOUT_PYTHON) layout/lna_core_png.py build/gds/lna_core.gds doc/lna_core_layout.png
 
 # CI
 test: pytest gds signoff pending

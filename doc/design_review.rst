@@ -4,9 +4,9 @@ Design review table
 The plan was reviewed twice by reading, before any simulation. The first circuit was then reviewed
 at the four corners by reading, with independent decks at tt, and the plan for the drawn core and
 the model by reading. The tables give each finding with its failing case in short, its severity,
-the fix, and the test or run that now covers it. Figures are schematic-level, from
-``signoff run signoff/lna.toml`` at the four corners on 2026-12-25, unless the row names another
-run.
+the fix, and the test or run that now covers it. Figures come from the core extracted from its
+drawing, from ``signoff run signoff/lna.toml`` at the four corners on 2026-12-25, unless the row
+names another run.
 
 First review
 ------------
@@ -27,10 +27,10 @@ First review
      - binding row
      - cascode replica in lna_bias (six M1 units under an M2 copy gated at VC), M4 and M4R at
        L = 0.5 um, replica source resistor for M1's source path
-     - blk_mirror (``signoff sim``, 2026-12-25, schematic): I(M1)/(100/6 IREF) 0.979-1.030 and
-       I(M4)/(40 I(M4R)) 0.974-0.995 over the four corners; rows idd (11.83 mA) and
-       idd_mismatch (11.13-12.88 mA)
-     - met on the schematic
+     - blk_mirror (``make blocks``, 2026-12-25, schematic): I(M1)/(100/6 IREF) 0.976-1.026 and
+       I(M4)/(40 I(M4R)) 0.974-0.995 over the four corners; rows idd (12.06 mA) and
+       idd_mismatch (11.21-12.84 mA)
+     - met, extracted
    * - DR-2
      - one fit over the whole tone sweep reads clipping as intercept
      - binding row
@@ -44,29 +44,33 @@ First review
      - binding row
      - RL and the fixed MIM return to VDD with Ld; only the bank returns to VSS, beside 25 pF of
        decoupling (14 times the bank)
-     - blk_tank (``signoff sim``, 2026-12-25, schematic): centres per code and corner; the trim
-       takes code 1 at tt
-     - met on the schematic
+     - blk_tank (``signoff sim``, 2026-12-25, extracted): centres per code and corner, 2.61,
+       2.40, 2.25 and 2.12 GHz at tt; the trim takes code 0 at tt, since S21 at 2.44 GHz peaks
+       with the tank a few % above the band
+     - met, extracted
    * - DR-4
      - the locked corners paired slow devices with high poly, hiding the gain loss
      - binding row
      - corners relocked (ss_hot with low poly and MIM); S21 aimed at 9 dB or more at ss_hot
-     - rows s21 (9.05 dB at ss_hot) and nf (3.98 dB at ss_hot)
-     - met on the schematic; the S21 budget term by term waits for the model bench's block
+     - rows s21 (9.22 dB at ss_hot) and nf (4.15 dB at ss_hot)
+     - met, extracted; the S21 budget term by term waits for the model bench's block
        simulations (signoff/pending: model)
    * - DR-5
      - two bank bits leave up to 4.4 % of detuning at a band edge
      - binding row
      - bank of 0.6 and 1.2 pF, four codes over +-11 %, loaded Q about 3
-     - sp prints the chosen code (tt 1, ss_hot 2, ss_cold 0, ff_cold 0); blk_tank
-       (``signoff sim``, 2026-12-25, schematic): span 21-22 %, steps 7 %
-     - met on the schematic
+     - sp prints the chosen code (tt 0, ss_hot 1, ss_cold 0, ff_cold 0); blk_tank
+       (``signoff sim``, 2026-12-25, extracted): span 20-22 %, steps 6.7-7.2 %
+     - met, extracted
    * - DR-6
      - a C-only extraction hides the source, TANK and VDD route inductance
      - binding rows after extraction
-     - route L and R estimates in ip/lna.sp beside the coils, each with its length
+     - route L and R estimates in ip/lna.sp beside the coils, each with its drawn length: the SRC
+       pin sits against M1's source bus (about 25 um, 20 pH, 0.25 ohm, in lna_source, the source
+       coil 0.56 nH so that the total stays 0.58 nH); the TANK route runs about 85 um over the
+       TANK plate (45 pH, 0.05 ohm); the VDD route lies off the core
      - every RF bench includes them
-     - done for the schematic; lengths are updated from the drawn core (signoff/pending: layout)
+     - done
    * - DR-7
      - a model whose gain comes from the whole circuit agrees with it by construction
      - binding rows
@@ -110,8 +114,8 @@ Second review
      - s21_max_db printed at every corner and held by the project's row s21_ceiling (at most
        13.5 dB); the tt gain lowered to 11.1 dB; the datasheet states the mixer IIP3 that keeps
        the system at -17.5 dBm
-     - row s21_ceiling (13.02 dB at ff_cold); doc/datasheet.md
-     - open: with S21 of at least 8 dB at ss_hot and a 3.9 dB spread over the corners, the gain
+     - row s21_ceiling (12.93 dB at ff_cold); doc/datasheet.md
+     - open: with S21 of at least 8 dB at ss_hot and a 3.7 dB spread over the corners, the gain
        cannot come down to the 8.8 dB that the budgeted mixer would allow. The mixer needs
        -4.4 dBm at ff_cold (signoff/pending: system_iip3)
 
@@ -137,9 +141,10 @@ textbook S-matrix of published Rollett K) agreed with the project's figures.
        +0.31 dB of S21 and 75 pF of decoupling +0.32 dB, against 1.05 dB of S21 margin at ss_hot
        before extraction
      - binding row
-     - both bypasses sized with the layout
-     - the extracted rows s21 and nf at every corner
-     - open: the drawn core is being built
+     - 3.2 pF on VC and 45 pF of decoupling, chosen from a sweep of both on the schematic with sp
+       at ss_hot and ff_cold (doc/design-notes.md, section Bypasses)
+     - the extracted rows s21 (9.22 dB at ss_hot) and nf (4.15 dB at ss_hot)
+     - fixed
    * - RV-2
      - the worst-corner pick (kelvane.corners.worst) is used only by its tests
      - results table
@@ -149,19 +154,19 @@ textbook S-matrix of published Rollett K) agreed with the project's figures.
        since signoff's values table carries no limit
      - tests/test_results.py: a min row and a max row with unequal corners in both orders; a row
        with no limit, a garbled value, a garbled limits file and a missing one fail
-     - done for the results table; the datasheet's tables are written by hand and name no worst
-       corner yet
+     - done: ``make table`` gives the worst column that the README's and the datasheet's tables
+       carry
    * - RV-3
      - blk_gm3 copies the fixture's sources and ip/lna.sp's source route and coil by hand, so it
        can drift from ip/lna.sp
      - design aid
      - blk_gm3 builds on benches/lna_fixture.sp; its M1 array copy is a second lna_input with the
-       drain X and gate G held, so it has lna_input's own rows; the degenerated stage takes the
-       route's L and R from the whole circuit's LSRC and RSRC at run time and stops if its
-       lna_coil differs from XLS
+       drain X and gate G held, so it has lna_input's own rows; the degenerated stage instantiates
+       lna_source, the subcircuit of ip/lna.sp that holds the source route and coil
      - blk_gm3 (``signoff sim signoff/lna.toml blk_gm3 --corner tt --samples 0``, 2026-12-25,
        schematic): the same figures as the hand copy (M1 6.528 mA, 18.65 uA/um, vip3 0.685 V;
-       stage Gm 46.49 mS, gm3 -0.968, null at 5.63 uA/um)
+       stage Gm 46.49 mS, gm3 -0.968, null at 5.63 uA/um); on lna_source, with the drawn source
+       route, ``make blocks`` (2026-12-25) reads vip3 0.687 V and a stage Gm of 46.2 mS at tt
      - done
    * - RV-4
      - the gain spreads about 4 dB over the corners (9.05 to 13.02 dB), so the budgeted mixer
@@ -191,8 +196,11 @@ Review of the plan for the drawn core and the model
      - fault check
      - a slip inside the core patches its subcircuit and layout/lna_core.py, with
        ``build = "make gds"``; a layout slip patches the script alone, with the same build
-     - each catch shown once with ``signoff run --only faults``
-     - open: the drawn core is being built
+     - the layout slip (tests/faults/replica_unit.patch, the replica drawn from a 3.3 um unit)
+       patches layout/lna_core.py alone with ``build = "make -B gds"``; ``signoff run
+       signoff/lna_core.toml --only faults`` (2026-12-25) catches it in lvs (XBI/XM1R0 W=21 in
+       the schematic, 19.8 in the layout)
+     - done for the layout slip; the circuit slips come with the model (signoff/pending: faults)
    * - RV-6
      - with only lna_core listed, the model bench cannot name the leaves; listed with
        ``bench = "func"`` their stand-in fails, since func reaches only the extracted core, and
@@ -219,12 +227,17 @@ Review of the plan for the drawn core and the model
      - one extracted tone run timed first; extraction in the small-signal and noise benches as
        the specification asks, the transients on the schematic, the extracted tone run a
        recorded make target
-     - CI within 30 minutes, measured
-     - open: the drawn core is being built
+     - one extracted tone run at tt took 150 s against 48 s on the schematic (3.1 times); the whole
+       ``signoff run signoff/lna.toml`` on the extracted core then took 16.3 minutes on 8 cores, so
+       every bench, the transients and their mismatch samples included, runs on the extracted core
+       and no tone run is left to a make target
+     - fixed; the model bench and its faults will add to the time
    * - RV-9
      - both RV-1 bypasses together (+0.31 and +0.32 dB at tt) take ff_cold from 13.02 to about
        13.65 dB against the project's 13.5 dB
      - project row (s21_ceiling)
      - the bypasses sized against both ends, sp at ss_hot and ff_cold after each change
-     - sp at ss_hot and ff_cold, both margins recorded
-     - open: the drawn core is being built
+     - sp at ss_hot and ff_cold, both margins recorded (doc/design-notes.md, section Bypasses):
+       9.62 and 13.38 dB on the schematic of that sweep; extracted, 9.22 dB at ss_hot (1.22 dB
+       above the limit) and 12.93 dB at ff_cold (0.57 dB under the ceiling)
+     - fixed

@@ -93,7 +93,36 @@ test decks in tests/cases/.
   fell at every corner (ss_hot 9.07 to 8.71 dB, ff_cold 12.63 to 12.17 dB), because the whole
   chain's S21 at 2.44 GHz peaks with the tank tuned 3 to 7 % above the band. We kept 24 um.
 
+## Crossings
+
+We ran each block's shortest bench at nine crossings of the specification's ranges that the
+locked corners leave out (benches/crossings.toml): slow and cold at 1.98 V; fast and hot at
+1.62 V with low and with high passives; slow devices hot with high passives and cold with low
+ones; fast and cold with low passives; typical with low and with high passives; and fast and cold
+at 1.62 V. The benches were blk_mirror (on the schematic, since it reads device currents),
+blk_tank, sp, noise and func, and tone at the three crossings likeliest to hurt linearity.
+
+- First on the schematic with wire-load estimates, before the core was drawn, on 2026-12-25. No
+  block stopped working and no row was missed. The one failure was the bench's: func read the
+  idle current before the bias had settled (entry below).
+- Then on the extracted core, after the fixes, with `make crossings` and `signoff sim
+  benches/crossings.toml tone --corner CORNER`, on 2026-12-25. Every row holds and every block
+  works. The least S21 is 9.35 dB (ff, 1.62 V, 85 C, low passives), the highest 12.38 dB, the
+  worst S11 -12.6 dB (ff, 1.62 V, 85 C, high passives), the worst NF 3.97 dB, the lowest IIP3
+  -3.99 dBm and P1dB -13.98 dBm (ss, 1.62 V, -40 C, low passives), and the least K 32.4. The
+  mirror ratio stays within 0.970 to 1.015, and M1 keeps at least 0.26 V of V_DS. The trim's
+  centre lies 1.8 to 4.1 % above 2.44 GHz, within one 6.7 to 7.2 % step.
+
+Nothing was added as a row, since no crossing missed one.
+
 ## Benches and measurement code
+
+- **The idle current was read before the bias had settled.** At the high poly and MIM crossings
+  M1's gate follows VB through the 12 kohm gate resistor into the 4 pF DC block with a time
+  constant near 100 ns, so at 400 to 480 ns the current was still 3 to 4 % short (tt with high
+  passives read 11.36 mA against 12.15 mA at the operating point, schematic). Fix: the idle
+  window runs from 700 to 800 ns and the tone starts at 820 ns. The extracted tt corner now reads
+  12.06 mA, against 11.86 mA with the old window.
 
 - **The trim drove port 1 with the wrong sign.** vtrim was written from emf to the port, so the
   port saw -1 V and S11 read +6 dB. Fix: the source's positive node is on the port side.
