@@ -28,7 +28,7 @@ CAPM = (89, 44)
 PIN = {LI: (67, 16), MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
 TEXT = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
-# CUTS: size, spacing, enclosure by the layer below and by the layer above (end, side)
+# CUTS: size and spacing
 CUT = {
     LICON: (0.17, 0.17),
     MCON: (0.17, 0.19),
@@ -54,10 +54,9 @@ def box(cell, layer, x0, y0, x1, y1):
     cell.shapes(layout.layer(*layer)).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
 
 
-def cuts(cell, layer, x0, y0, x1, y1, size=None, space=None):
+def cuts(cell, layer, x0, y0, x1, y1):
     # an array of cuts centred in the box, as many as fit
-    size = size or CUT[layer][0]
-    space = space or CUT[layer][1]
+    size, space = CUT[layer]
     nx = max(1, int((x1 - x0 - size) / (size + space) + 1e-6) + 1)
     ny = max(1, int((y1 - y0 - size) / (size + space) + 1e-6) + 1)
     if x1 - x0 < size - 1e-6 or y1 - y0 < size - 1e-6:
@@ -94,12 +93,6 @@ def label(cell, layer, text, x, y, x0=None, y0=None, x1=None, y1=None):
     cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
 
-def strip_contacts(cell, x0, y0, x1, y1):
-    # diffusion or tap strip: licons, li, mcons and met1 over the box
-    cuts(cell, LICON, x0 + 0.0, y0 + 0.06, x1 - 0.0, y1 - 0.06)
-    box(cell, LI, x0, y0 - 0.02, x1, y1 + 0.02)
-
-
 # MOS FINGER ROW
 class Row:
     """Fingers sharing one diffusion: strips 0..n between and beside the gates.
@@ -110,7 +103,7 @@ class Row:
     that reaches down joins the top bar of the row below without a bar of its own.
     """
 
-    def __init__(self, cell, x, y, w, l, nf, kind="n", bars="both", dummies=0, strip=0.33, implant=True, bridge=False, reach=False):
+    def __init__(self, cell, x, y, w, l, nf, kind="n", bars="both", dummies=0, strip=0.33, bridge=False, reach=False):
         self.cell = cell
         self.w, self.l, self.nf, self.kind = w, l, nf, kind
         end = 0.30
@@ -119,8 +112,7 @@ class Row:
         self.x0, self.y0, self.y1 = x, y, y + w
         self.x1 = x + 2 * end + total * l + (total - 1) * strip
         box(cell, DIFF, self.x0, self.y0, self.x1, self.y1)
-        if implant:
-            box(cell, NSDM if kind == "n" else PSDM, self.x0 - 0.125, y - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        box(cell, NSDM if kind == "n" else PSDM, self.x0 - 0.125, y - 0.125, self.x1 + 0.125, self.y1 + 0.125)
         self.gates = [x + end + i * pitch for i in range(total)]
         self.strips = []
         for i in range(total + 1):
