@@ -230,7 +230,8 @@ Review of the plan for the drawn core and the model
      - one extracted tone run at tt took 150 s against 48 s on the schematic (3.1 times); the whole
        ``signoff run signoff/lna.toml`` on the extracted core then took 16.3 minutes on 8 cores, so
        every bench, the transients and their mismatch samples included, runs on the extracted core
-       and no tone run is left to a make target
+       and no tone run is left to a make target; ``.ci/run`` on a clean clone with an empty HOME
+       took 18.7 minutes on 8 cores (2026-12-25)
      - fixed; the model bench and its faults will add to the time
    * - RV-9
      - both RV-1 bypasses together (+0.31 and +0.32 dB at tt) take ff_cold from 13.02 to about

@@ -96,7 +96,7 @@ ends SIGNOFF PASS; `signoff/lna.toml` holds the whole specification and is SIGNO
 
 CI (`.ci/run`) installs numpy, scikit-rf, pytest and klayout (the Python module that draws the
 core) and runs `make test`. It needs signoff, ngspice, Magic, Netgen and the SKY130 kit under
-$PDK_ROOT on the machine. A whole run takes about 17 minutes on eight cores.
+$PDK_ROOT on the machine. A whole run took 18.7 minutes on eight cores (a clean clone, 2026-12-25).
 
 ## Layout of the repository
 
