@@ -44,23 +44,19 @@ max = 5
 """
 
 
-def test_worst_corner_of_a_min_row_in_both_orders(tmp_path):
+@pytest.mark.parametrize("first, second, expected", [
+    ("s21,tt,11.0,dB,schematic\n", "s21,ss_hot,9.1,dB,schematic\n",
+     "| s21 | dB | schematic | 11.0 | 9.1 | 9.1 at ss_hot |"),
+    ("nf,tt,3.0,dB,schematic\n", "nf,ss_hot,4.0,dB,schematic\n",
+     "| nf | dB | schematic | 3.0 | 4.0 | 4.0 at ss_hot |"),
+])
+def test_worst_corner_of_a_min_and_a_max_row_in_both_orders(tmp_path, first, second, expected):
     limits = results.senses([write(tmp_path, "limits.toml", LIMITS)])
-    for text in ("s21,tt,11.0,dB,schematic\ns21,ss_hot,9.1,dB,schematic\n",
-                 "s21,ss_hot,9.1,dB,schematic\ns21,tt,11.0,dB,schematic\n"):
+    for text in (first + second, second + first):
         path = write(tmp_path, "values.csv", HEADER + text)
         lines = results.table(results.read([path]), ["tt", "ss_hot"], limits)
         assert lines[0].endswith("| worst |")
-        assert lines[2] == "| s21 | dB | schematic | 11.0 | 9.1 | 9.1 at ss_hot |"
-
-
-def test_worst_corner_of_a_max_row_in_both_orders(tmp_path):
-    limits = results.senses([write(tmp_path, "limits.toml", LIMITS)])
-    for text in ("nf,tt,3.0,dB,schematic\nnf,ss_hot,4.0,dB,schematic\n",
-                 "nf,ss_hot,4.0,dB,schematic\nnf,tt,3.0,dB,schematic\n"):
-        path = write(tmp_path, "values.csv", HEADER + text)
-        lines = results.table(results.read([path]), ["tt", "ss_hot"], limits)
-        assert lines[2] == "| nf | dB | schematic | 3.0 | 4.0 | 4.0 at ss_hot |"
+        assert lines[2] == expected
 
 
 def test_single_corner_row_has_no_worst(tmp_path):
