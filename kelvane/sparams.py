@@ -26,6 +26,11 @@ def network(plot_port1, plot_port2, name="pair"):
             frequency, frequency2, rtol=1e-9, atol=0):
         raise ValueError(f"{name}: p1 and p2 have different frequency grids "
                          f"({len(frequency)} and {len(frequency2)} points)")
+    for part, values in (("p1 v(port1)", v11), ("p1 v(port2)", v21),
+                         ("p2 v(port1)", v12), ("p2 v(port2)", v22)):
+        # skrf reads a NaN as -100 dB, so a broken sweep would pass as a deep null
+        if not numpy.all(numpy.isfinite(values)):
+            raise ValueError(f"{name} {part} is not finite at some frequency")
     s = numpy.empty((len(frequency), 2, 2), dtype=complex)
     s[:, 0, 0] = 2 * v11 - 1
     s[:, 1, 0] = 2 * v21

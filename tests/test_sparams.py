@@ -123,6 +123,16 @@ def test_unilateral_k_is_not_finite():
         sparams.wide_figures(synthetic(WIDE, 0, 0, 3, 0))
 
 
+def test_a_nan_in_either_sweep_fails():
+    ones = numpy.ones(len(BAND))
+    broken = ones.copy()
+    broken[3] = numpy.nan
+    for pair in ((plot(BAND, broken, ones), plot(BAND, ones, ones)),
+                 (plot(BAND, ones, ones), plot(BAND, ones, broken))):
+        with pytest.raises(ValueError, match="not finite"):
+            sparams.network(*pair)
+
+
 def test_pair_on_different_grids_fails():
     ones = numpy.ones(len(BAND))
     with pytest.raises(ValueError, match="different frequency grids"):
