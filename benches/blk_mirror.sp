@@ -4,7 +4,8 @@ Kelvane block bench: bias mirror ratios of M1 and M4 in the whole circuit
 * ratio_m4 = I(M4) / (40 I(M4R)), M4 is 80 fingers against M4R's two
 * Each should stay within 5 % of 1 at every corner. M1's current is read as
 * M2's, which carries it; the device currents need --schematic once the core
-* is drawn.
+* is drawn. The fingers of a row are equal on the schematic with no mismatch,
+* so one finger a row is read and scaled.
 .include lna_fixture.sp
 
 vdd vdd_s 0 {vdd}
@@ -13,10 +14,11 @@ vemf emf 0 0
 
 .control
 op
-let i_m1 = @m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8[id]
+let i_m1 = 25*(@m.xdut.xcore.xin.xm2a.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xm2b.xf0.msky130_fd_pr__nfet_01v8[id])
 let i_ref = 390e-6 - v(iref)/1e6
-let i_m4 = @m.xdut.xcore.xbf.xm4.msky130_fd_pr__nfet_01v8[id]
-let i_m4r = @m.xdut.xcore.xbf.xm4r.msky130_fd_pr__nfet_01v8[id]
+let i_m4a = @m.xdut.xcore.xbf.xm4a.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4b.xf0.msky130_fd_pr__nfet_01v8[id]
+let i_m4 = 20*(i_m4a + @m.xdut.xcore.xbf.xm4c.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4d.xf0.msky130_fd_pr__nfet_01v8[id])
+let i_m4r = @m.xdut.xcore.xbf.xm4r0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4r1.msky130_fd_pr__nfet_01v8[id]
 let r1 = i_m1 / (100/6 * i_ref)
 let r4 = i_m4 / (40 * i_m4r)
 let im1 = 1e3 * i_m1

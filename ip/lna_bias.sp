@@ -18,7 +18,9 @@ XRS YS VSS sky130_fd_pr__res_generic_po W=2 L=0.35
 
 * M2 REPLICA: 6/100 of M2, gate at VC like M2, so that M1 and its replica sit at
 * nearly the same V_DS
-XM2R IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=10.5 nf=3 ad=2.21 as=2.21 pd=15.26 ps=15.26
+XM2R0 IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.7367 as=0.7367 pd=5.0867 ps=5.0867
+XM2R1 IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.7367 as=0.7367 pd=5.0867 ps=5.0867
+XM2R2 IREF VC Y VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.7367 as=0.7367 pd=5.0867 ps=5.0867
 
 * VB FILTER: 2 kohm into the 0.8 pF bypass, a 100 MHz pole that keeps the
 * reference's and the replica's noise off M1's gate
@@ -32,9 +34,16 @@ XMN6A P VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=
 XMN6B P VB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
 XDM2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83
 XDM3 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83
-XMP1 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=4 ad=2.64 as=3.18 pd=17.32 ps=21.59
-XMP2 VC P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.32 as=1.86 pd=8.66 ps=12.93
-XMP3 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=15 nf=4 ad=2.48 as=3.49 pd=16.32 ps=24.36
+XMP10 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=0.66 as=0.795 pd=4.33 ps=5.3975
+XMP11 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=0.66 as=0.795 pd=4.33 ps=5.3975
+XMP12 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=0.66 as=0.795 pd=4.33 ps=5.3975
+XMP13 P P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=0.66 as=0.795 pd=4.33 ps=5.3975
+XMP20 VC P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=0.66 as=0.93 pd=4.33 ps=6.465
+XMP21 VC P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=4 nf=1 ad=0.66 as=0.93 pd=4.33 ps=6.465
+XMP30 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3.75 nf=1 ad=0.62 as=0.8725 pd=4.08 ps=6.09
+XMP31 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3.75 nf=1 ad=0.62 as=0.8725 pd=4.08 ps=6.09
+XMP32 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3.75 nf=1 ad=0.62 as=0.8725 pd=4.08 ps=6.09
+XMP33 VBSF P VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=3.75 nf=1 ad=0.62 as=0.8725 pd=4.08 ps=6.09
 
 * VC DIODE: long and narrow so that VC sits about 0.39 V above M2's V_GS at tt,
 * which leaves M1 0.25 V of V_DS at ss_cold

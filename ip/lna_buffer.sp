@@ -1,3 +1,50 @@
+* FINGER ROWS: one device a finger, as the extraction gives them, since ngspice's
+* multi-finger device (nf) draws up to 10 % more than the same fingers apart
+.subckt lna_m3_row D G S VSS
+XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
+.ends lna_m3_row
+
+.subckt lna_m4_row D G S VSS
+XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
+.ends lna_m4_row
 .subckt lna_buffer IN OUT VBSF VDD VSS
 
 * GATE STOPPER: about 105 ohm with its contact heads; damps the follower's negative
@@ -7,12 +54,18 @@ XRG IN G VSS sky130_fd_pr__res_high_po W=5.73 L=0.6
 
 * M3 FOLLOWER: 200 um in two rows of 20 fingers, gm about 53 mS at 5.3 mA, so A_buf
 * is about 0.6 into 50 ohm
-XM3 VDD G OUT VSS sky130_fd_pr__nfet_01v8 L=0.15 W=200 nf=40 ad=33.0 as=35.7 pd=213.2 ps=234.28
+XM3A VDD G OUT VSS lna_m3_row
+XM3B VDD G OUT VSS lna_m3_row
 
-* M4 SINK: 80 fingers of 2 um / 0.5 um in two rows, 40 times M4R
-XM4 OUT VBSF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=160 nf=80 ad=26.94 as=26.94 pd=190.94 ps=190.94
+* M4 SINK: 80 fingers of 2 um / 0.5 um, 40 times M4R, drawn as two rows of 41 with
+* M4R in the first
+XM4A OUT VBSF VSS VSS lna_m4_row
+XM4B OUT VBSF VSS VSS lna_m4_row
+XM4C OUT VBSF VSS VSS lna_m4_row
+XM4D OUT VBSF VSS VSS lna_m4_row
 
 * M4 REFERENCE: two fingers in the middle of M4's first row, fed by the pfet copy in
 * lna_bias
-XM4R VBSF VBSF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=2 ad=0.66 as=0.66 pd=4.66 ps=4.66
+XM4R0 VBSF VBSF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
+XM4R1 VBSF VBSF VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.33 as=0.33 pd=2.33 ps=2.33
 .ends lna_buffer

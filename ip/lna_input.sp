@@ -25,6 +25,34 @@ XD0 S S S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 p
 XD1 S S S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83
 .ends lna_m1_row
 
+* M2 ROW: 25 fingers of 3.5 um; one device a finger, as the extraction gives them
+.subckt lna_m2_row D G S VSS
+XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF20 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF21 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF22 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF23 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+XF24 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
+.ends lna_m2_row
 .subckt lna_input RFIN VB VC SRC D VDD VSS
 
 * DC BLOCK: 4 pF, seven times Cgs, so the match barely depends on it; the bottom
@@ -52,5 +80,6 @@ XCEX G SRC sky130_fd_pr__cap_mim_m3_1 W=9.2 L=9.2
 
 * M2 CASCODE: half of M1 (two rows of 25 fingers of 3.5 um), gate at VC from the
 * replica stack
-XM2 D VC X VSS sky130_fd_pr__nfet_01v8 L=0.15 W=175 nf=50 ad=29.82 as=29.82 pd=199.04 ps=199.04
+XM2A D VC X VSS lna_m2_row
+XM2B D VC X VSS lna_m2_row
 .ends lna_input

@@ -1,3 +1,30 @@
+* SWITCH ROW: 24 fingers of 5 um; one device a finger, as the extraction gives them
+.subckt lna_switch_row D G S VSS
+XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF20 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF21 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF22 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+XF23 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
+.ends lna_switch_row
 .subckt lna_tank TANK B0 B1 VDD VSS
 
 * LOAD: 4 x 356 ohm in parallel, with the coil's loss 60 ohm at the drain (Q_L 3.3).
@@ -19,13 +46,14 @@ XCF1 TANK VDD sky130_fd_pr__cap_mim_m3_1 W=24.0 L=24.0
 * about 17); off, the weak pfet holds N0 at VDD so the swing never forward-biases
 * the switch's junction
 XCB0 TANK N0 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
-XSW0 N0 B0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=120 nf=24 ad=19.8 as=21.15 pd=127.92 ps=138.46
+XSW0 N0 B0 VSS VSS lna_switch_row
 XPU0 N0 B0 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * BIT 1: twice bit 0
 XCB1A TANK N1 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 XCB1B TANK N1 sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
-XSW1 N1 B1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=240 nf=48 ad=39.6 as=42.3 pd=255.84 ps=276.92
+XSW1A N1 B1 VSS VSS lna_switch_row
+XSW1B N1 B1 VSS VSS lna_switch_row
 XPU1 N1 B1 VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1 ad=0.13 as=0.13 pd=1.44 ps=1.44
 
 * VDD DECOUPLING: 45 pF, 25 times the bank; it also closes the drain current's loop,
