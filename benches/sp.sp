@@ -11,6 +11,8 @@ ac lin 35 2.4e9 2.4835e9
 write sp_band_p1.raw v(port1) v(port2)
 ac dec 50 10e6 10e9
 write sp_wide_p1.raw v(port1) v(port2)
+ac lin 101 2.0e9 3.0e9
+write sp_plot_p1.raw v(port1) v(port2)
 
 * PORT 2 DRIVEN
 alter vtrim acmag = 0
@@ -19,5 +21,7 @@ ac lin 35 2.4e9 2.4835e9
 write sp_band_p2.raw v(port1) v(port2)
 ac dec 50 10e6 10e9
 write sp_wide_p2.raw v(port1) v(port2)
+ac lin 101 2.0e9 3.0e9
+write sp_plot_p2.raw v(port1) v(port2)
 .endc
 .end

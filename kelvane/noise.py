@@ -39,6 +39,11 @@ def noise_figure(noise_plot, ac_plot, frequency=FREQUENCY, resistance=RESISTANCE
     referred = power_density(noise_plot, "inoise_spectrum")[index]
     gain = numpy.abs(ac_plot.vector("v(port2)")[
         at_frequency(ac_plot.vector("frequency"), frequency, "AC plot")])
+    return figure(output, referred, gain, resistance)
+
+
+def figure(output, referred, gain, resistance=RESISTANCE):
+    # one frequency: output and input-referred densities in V^2/Hz, |gain| from the EMF
     if not (gain > 0 and numpy.isfinite(gain)):
         raise ValueError(f"gain from the EMF to port2 is {gain}")
     if not (output > 0 and referred > 0):
@@ -50,6 +55,34 @@ def noise_figure(noise_plot, ac_plot, frequency=FREQUENCY, resistance=RESISTANCE
         raise ValueError(f"inoise and onoise/|gain|^2 differ by {100 * mismatch:.2f} %")
     factor = 1 + output / (4 * BOLTZMANN * T0 * resistance * gain ** 2)
     return 10 * numpy.log10(factor)
+
+
+def sweep_frequency(plot, name):
+    frequency = numpy.asarray(plot.vector("frequency").real, dtype=float)
+    if len(frequency) < 2 or not numpy.all(numpy.isfinite(frequency)) or numpy.any(
+            numpy.diff(frequency) <= 0):
+        raise ValueError(f"{name} frequency does not rise over at least 2 points")
+    return frequency
+
+
+def noise_figures(noise_plot, ac_plot, resistance=RESISTANCE):
+    # the figure at each point of a noise sweep and an AC sweep on the same grid
+    frequency = sweep_frequency(noise_plot, "noise plot")
+    frequency_ac = sweep_frequency(ac_plot, "AC plot")
+    if len(frequency) != len(frequency_ac) or not numpy.allclose(
+            frequency, frequency_ac, rtol=1e-9, atol=0):
+        raise ValueError(f"noise and AC plots have different frequency grids "
+                         f"({len(frequency)} and {len(frequency_ac)} points)")
+    output = power_density(noise_plot, "onoise_spectrum")
+    referred = power_density(noise_plot, "inoise_spectrum")
+    gain = numpy.abs(ac_plot.vector("v(port2)"))
+    figures = numpy.empty(len(frequency))
+    for index, point in enumerate(frequency):
+        try:
+            figures[index] = figure(output[index], referred[index], gain[index], resistance)
+        except ValueError as error:
+            raise ValueError(f"at {point:.6g} Hz: {error}") from None
+    return frequency, figures
 
 
 def compute(frequency):

@@ -71,3 +71,50 @@ def test_current_density_is_refused():
     plot.types = {"onoise_spectrum": "current-density"}
     with pytest.raises(ValueError, match="not a voltage noise density"):
         noise.power_density(plot, "onoise_spectrum")
+
+
+def swept(text, noise_points=26, ac_points=26):
+    # the one-point runs as sweeps over 2.0-3.0 GHz; 26 points put one at 2.44 GHz
+    runs = [("noise v(port2) vemf lin 1 2.44e9 2.44e9\nwrite noise.raw",
+             f"noise v(port2) vemf lin {noise_points} 2.0e9 3.0e9\nsetplot previous\n"
+             f"write noise.raw"),
+            ("ac lin 1 2.44e9 2.44e9", f"ac lin {ac_points} 2.0e9 3.0e9")]
+    for old, new in runs:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    return text
+
+
+def sweep_plots(folder):
+    noise_plot = rawfile.find(rawfile.read(folder / "noise.raw"), "frequency",
+                              "onoise_spectrum", "inoise_spectrum")
+    ac_plot = rawfile.find(rawfile.read(folder / "noise_ac.raw"), "frequency", "v(port2)")
+    return noise_plot, ac_plot
+
+
+def test_sweep_reads_the_pad_at_every_point(tmp_path):
+    folder = simulate(swept(deck("pad_noise.sp", temp=16.85)), tmp_path)
+    noise_plot, ac_plot = sweep_plots(folder)
+    frequency, nf_db = noise.noise_figures(noise_plot, ac_plot)
+    assert len(frequency) == 26
+    assert frequency[0] == pytest.approx(2.0e9) and frequency[-1] == pytest.approx(3.0e9)
+    assert nf_db == pytest.approx(numpy.full(26, 6.0), abs=0.01)
+    # the same code path as the one-point figure
+    index = numpy.flatnonzero(numpy.isclose(frequency, 2.44e9, rtol=1e-9))
+    assert len(index) == 1
+    assert nf_db[index[0]] == noise.noise_figure(noise_plot, ac_plot, 2.44e9)
+
+
+def test_sweep_on_other_grids_fails(tmp_path):
+    folder = simulate(swept(deck("pad_noise.sp"), ac_points=25), tmp_path)
+    with pytest.raises(ValueError, match="different frequency grids"):
+        noise.noise_figures(*sweep_plots(folder))
+
+
+def test_sweep_with_a_bad_point_names_it(tmp_path):
+    folder = simulate(swept(deck("pad_noise.sp")), tmp_path)
+    noise_plot, ac_plot = sweep_plots(folder)
+    ac_plot.vectors["v(port2)"] = ac_plot.vectors["v(port2)"].copy()
+    ac_plot.vectors["v(port2)"][3] = numpy.nan
+    with pytest.raises(ValueError, match="at 2.12e\\+09 Hz: gain"):
+        noise.noise_figures(noise_plot, ac_plot)
