@@ -2,6 +2,8 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+IVERILOG ?= iverilog
+VVP ?= vvp
 CONFIG = signoff/lna.toml
 BENCHES = sp noise tone func
 CORNERS = tt ss_hot ss_cold ff_cold
@@ -13,7 +15,8 @@ CROSSINGS = ss_cold_high_supply ff_hot_low_supply_low_passives ff_hot_low_supply
 	ss_hot_high_passives ss_cold_low_passives ff_cold_low_passives tt_low_passives tt_high_passives \
 	ff_cold_low_supply
 
-.PHONY: all gds picture typical results table test pytest signoff pending blocks twotone crossings clean
+.PHONY: all gds picture plots typical results table test pytest model-check signoff pending blocks \
+	twotone crossings clean
 
 all: results
 
@@ -44,11 +47,23 @@ build/gds/lna_core.gds: layout/lna_core.py
 picture: gds
 	$(KLAYOUT_PYTHON) layout/lna_core_png.py build/gds/lna_core.gds doc/lna_core_layout.png
 
+# DATASHEET PLOTS from the last signoff run; RUN names that run (command and date)
+RUN ?= signoff run $(CONFIG), read on $(DATE)
+plots:
+	$(PYTHON) -m kelvane.plots --runs build/signoff/lna/spec --out doc/plots --run "$(RUN)"
+
 # CI
-test: pytest gds signoff pending
+test: pytest model-check gds signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# MODEL against the closed forms of its equations, in Icarus
+model-check:
+	mkdir -p build/model
+	$(IVERILOG) -g2012 -s lna_model_check_tb -Plna_model_check_tb.PARAMS='"tests/cases/model_known.params"' \
+	  -o build/model/lna_model_check.vvp model/lna_model.sv model/lna_model_check_tb.sv
+	$(VVP) -n build/model/lna_model_check.vvp
 
 signoff:
 	for config in signoff/*.toml; do \

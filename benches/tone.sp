@@ -4,10 +4,7 @@ Kelvane stepped single tone at 2.44 GHz, after the bank trim
 vdd vdd_s 0 {vdd}
 iref 0 iref 390u
 
-* EMF: -40 dBm available, rising 1 dB every 30 cycles from cycle 49 (20.08 ns);
-* each step starts at a zero crossing
-.param f0=2.44e9 ncyc=30 t0={49/f0} pstart=-40
-bemf emf 0 V = (time >= t0 ? 1 : 0) * sqrt(8*50*1e-3) * pow(10, (pstart + floor((time - t0)*f0/ncyc))/20) * sin(2*pi*f0*time)
+.include ladder.sp
 
 .option reltol=1e-4
 .control

@@ -1,0 +1,2 @@
+* corner header
+.temp 27
