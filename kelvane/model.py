@@ -133,7 +133,7 @@ def cascade(powers_dbm, stage, z_drain, follower):
     # describing functions in series: each step's stage gain, the drain impedance and
     # the follower's gain at the tank amplitude of that step, then the tone fit
     composed = gain(numpy.asarray(stage), z_drain, numpy.asarray(follower))
-    return composed, tone.fit(powers_dbm, composed)
+    return composed, tone.intercept(powers_dbm, composed)
 
 
 def cubic(a1, c):
@@ -269,8 +269,8 @@ def compute(arguments):
         bench.load("whole_ac.raw", "frequency", "v(port2)"), "v(port2)")))
     bench.run("tone")
     plot = bench.load("tone.raw", "time", "v(emf)", "v(port2)")
-    circuit = tone.fit_waveform(plot.vector("time"), plot.vector("v(emf)"),
-                                plot.vector("v(port2)"), *ladder)
+    circuit = tone.intercept(*tone.steps_from_waveform(
+        plot.vector("time"), plot.vector("v(emf)"), plot.vector("v(port2)"), *ladder))
 
     s21_err, iip3_err = errors(model["s21_db"], circuit_s21_db, model["iip3_2tone_dbm"],
                                circuit["iip3_dbm"])
@@ -289,6 +289,8 @@ def compute(arguments):
         ("z_drain_ohm", float(abs(z_drain[code]))),
         ("a_buffer", float(abs(a_buffer))),
         ("a3_phase_deg", float(numpy.degrees(numpy.angle(a3 / a1)))),
+        ("a3_abs", float(abs(a3))),
+        ("en_nv", float(numpy.sqrt(en2) * 1e9)),
     ]
 
 

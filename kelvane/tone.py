@@ -64,7 +64,8 @@ def small_signal_fit(amplitude2, gains):
     raise FitError("the set of steps within 1 dB of a1 does not settle")
 
 
-def fit(powers_dbm, gains):
+def intercept(powers_dbm, gains):
+    # the cubic's intercept alone, for a ladder that need not reach 1 dB of compression
     powers_dbm = numpy.asarray(powers_dbm, dtype=float)
     gains = numpy.asarray(gains, dtype=complex)
     if powers_dbm.shape != gains.shape or powers_dbm.ndim != 1:
@@ -98,9 +99,26 @@ def fit(powers_dbm, gains):
         raise FitError("the fitted a3 is zero")
     intercept2 = 1 / abs(c)
     iip3_dbm = 10 * numpy.log10(intercept2 / (8 * RESISTANCE) / 1e-3)
+    return {
+        "a1": a1,
+        "c": c,
+        "slope": slope,
+        "iip3_dbm": float(iip3_dbm),
+        "iip3_sign": -1 if c.real < 0 else 1,
+        "a1_db": float(20 * numpy.log10(2 * abs(a1))),
+        "iip3_steps": int(count),
+        "linear_steps": int(linear),
+        "fit_steps": int(numpy.count_nonzero(members)),
+    }
+
+
+def fit(powers_dbm, gains):
+    result = intercept(powers_dbm, gains)
+    powers_dbm = numpy.asarray(powers_dbm, dtype=float)
+    gains = numpy.asarray(gains, dtype=complex)
 
     # 1 dB compression, after any expansion
-    gain_db = 20 * numpy.log10(numpy.abs(gains / a1))
+    gain_db = 20 * numpy.log10(numpy.abs(gains / result["a1"]))
     compressed = numpy.flatnonzero(gain_db <= -1)
     if len(compressed) == 0:
         raise FitError(f"gain never falls 1 dB below a1 (lowest {gain_db.min():+.3f} dB): "
@@ -110,19 +128,7 @@ def fit(powers_dbm, gains):
         raise FitError("the lowest step is already 1 dB compressed")
     fraction = (-1 - gain_db[step - 1]) / (gain_db[step] - gain_db[step - 1])
     p1db_dbm = powers_dbm[step - 1] + fraction * (powers_dbm[step] - powers_dbm[step - 1])
-
-    return {
-        "a1": a1,
-        "c": c,
-        "slope": slope,
-        "iip3_dbm": float(iip3_dbm),
-        "iip3_sign": -1 if c.real < 0 else 1,
-        "p1db_dbm": float(p1db_dbm),
-        "a1_db": float(20 * numpy.log10(2 * abs(a1))),
-        "iip3_steps": int(count),
-        "linear_steps": int(linear),
-        "fit_steps": int(numpy.count_nonzero(members)),
-    }
+    return {**result, "p1db_dbm": float(p1db_dbm)}
 
 
 def fit_waveform(time, emf, port2, f0, t0, steps, cycles, settle):

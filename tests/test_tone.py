@@ -114,6 +114,17 @@ def test_ladder_that_never_compresses_fails():
         fit(cubic(2.0, 5))
 
 
+def test_intercept_alone_needs_no_compression_point():
+    # a +2 dBm intercept, whose 1 dB point (-7.6 dBm) lies above a ladder ending at
+    # -16 dBm: fit fails, intercept reads it
+    gains = 2.0 * (1 - 0.75 * AMPLITUDES ** 2 / (8 * 50 * 1e-3 * 10 ** (2 / 10)) * 4 / 3)
+    with pytest.raises(tone.FitError, match="never falls 1 dB"):
+        tone.fit(POWERS[:-6], gains[:-6])
+    result = tone.intercept(POWERS[:-6], gains[:-6])
+    assert result["iip3_dbm"] == pytest.approx(2.0, abs=0.05)
+    assert "p1db_dbm" not in result
+
+
 def test_ladder_that_starts_compressed_fails():
     with pytest.raises(tone.FitError, match="within 0.01 dB"):
         fit(cubic(2.0, -5), first=20, steps=16)
