@@ -8,7 +8,7 @@ bdrive drive 0 V = {vdd} + v(env)*sin(2*pi*2.44e9*time)
 
 .option reltol=1e-4
 .control
-tran 2p 414n 0 6p
+tran 2p 414n 0 10p
 write buffer_tone.raw v(in) v(port2) i(vin)
 .endc
 .end

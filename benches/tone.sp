@@ -8,7 +8,7 @@ iref 0 iref 390u
 
 .option reltol=1e-4
 .control
-tran 2p 414n 0 6p
+tran 2p 414n 0 10p
 write tone.raw v(emf) v(port2)
 .endc
 .end
