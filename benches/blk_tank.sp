@@ -103,10 +103,21 @@ end
 let fmid = (fcs[0] + fcs[3])/2
 let span = 100*(fcs[0] - fcs[3])/fmid
 let step = span/3
+* the smallest of the three steps: a bit that does not switch leaves one near zero
+let smin = span
+let k = 0
+while k < 3
+  let sk = 100*(fcs[k] - fcs[k+1])/fmid
+  if sk < smin
+    let smin = sk
+  end
+  let k = k + 1
+end
 let fct = fcs[ctrim]
 let det = 100*(fct - 2.44e9)/2.44e9
 echo bank_span_pct = $&span
 echo bank_step_pct = $&step
+echo bank_step_min_pct = $&smin
 echo trim_detune_pct = $&det
 .endc
 .end
