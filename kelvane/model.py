@@ -12,7 +12,6 @@ from kelvane.rawfile import find, read
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 MODEL = ROOT / "model"
-FREQUENCY = 2.44e9
 RESISTANCE = 50.0
 CODES = 4
 
@@ -52,9 +51,11 @@ def wiring(text, cell="lna_core"):
     for line in lines[starts[0] + 1:]:
         if line.lower().startswith(".ends"):
             break
+        if not line[:1].lower() == "c":
+            continue
         match = CAPACITOR.match(line)
         if not match:
-            continue
+            raise ModelError(f"unread capacitor line in {cell}: {line!r}")
         a, b = match.group(2).lower(), match.group(3).lower()
         if a in OWNER or b in OWNER:
             found.append((a, b, float(match.group(4))))

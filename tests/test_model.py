@@ -42,6 +42,8 @@ def test_a_core_with_no_wiring_at_a_net_or_twice_defined_fails():
         model.wiring(text + text)
     with pytest.raises(model.ModelError, match="no .ends"):
         model.wiring(text.split(".ends")[0])
+    with pytest.raises(model.ModelError, match="unread capacitor"):
+        model.wiring(text.replace("Cw7 RF_OUT VSS 5.4e-14", "Cw7 RF_OUT VSS 5.4e-14 m=2"))
 
 
 def test_composed_gain_and_its_error_against_a_reference():
