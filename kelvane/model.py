@@ -7,7 +7,6 @@ from pathlib import Path
 import numpy
 
 from kelvane import deck, noise, post, tone
-from kelvane.rawfile import find, read
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -169,8 +168,7 @@ class Bench:
         return deck.run(text, self.folder, name)
 
     def load(self, filename, *names):
-        path = self.folder / filename
-        return find(read(path), *names, source=str(path))
+        return post.load(self.folder, filename, *names)
 
 
 def echoed(log, name):
