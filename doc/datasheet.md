@@ -6,9 +6,11 @@ test port. The gain is centred by a two-bit capacitor bank that the radio trims 
 
 Every figure below comes from the core extracted from its drawing (Magic, capacitance only)
 between the off-core coils and the route estimates of ip/lna.sp, from
-`signoff run signoff/lna.toml` on 2026-12-25, unless a table names another run. Noise figures
-come from ngspice's `.noise` analysis at 2.44 GHz, referred to a 290 K source. The worst column
-is picked by kelvane.corners through `make table`.
+`signoff run signoff/lna.toml` started at 12:26 UTC on 2026-12-25 (SIGNOFF PASS), unless a table
+names another run. Noise figures come from ngspice's `.noise` analysis at 2.44 GHz, referred to a
+290 K source. The model's figures come from the real-number model, whose parameters the model
+bench takes from the schematic blocks (each with the extracted wiring of its own nets). The
+worst column is picked by kelvane.corners through `make table`.
 
 ## Pins
 
@@ -36,44 +38,118 @@ is picked by kelvane.corners through `make table`.
 
 ## Characterised figures
 
-All figures are from the extracted core. The bank code is trimmed at each corner before every
-RF bench.
+The bank code is trimmed at each corner before every RF bench.
 
-| figure | limit | tt | ss_hot | ss_cold | ff_cold | worst | unit |
-|---|---|---|---|---|---|---|---|
-| corner (process, VDD, temperature, poly and MIM) | | tt, 1.80 V, 27 C | ss, 1.62 V, 85 C, low | ss, 1.62 V, -40 C, high | ff, 1.98 V, -40 C, high | | |
-| bank code after the trim | | 0 | 1 | 0 | 0 | | |
-| S21, lowest in band | >= 8 | 10.77 | 9.22 | 11.56 | 12.80 | 9.22 at ss_hot | dB |
-| S21, highest in band | project: <= 13.5 | 10.99 | 9.29 | 11.74 | 12.93 | 12.93 at ff_cold | dB |
-| S11, highest in band | <= -7 | -15.5 | -17.5 | -14.4 | -14.6 | -14.4 at ss_cold | dB |
-| noise figure at 2.44 GHz | <= 5 (stretch 3.5) | 3.30 | 4.15 | 2.64 | 2.40 | 4.15 at ss_hot | dB |
-| input IP3, stepped single tone | >= -10 (stretch -5) | -2.24 | -2.94 | -4.42 | -1.96 | -4.42 at ss_cold | dBm |
-| input IP3, two tones 2.440/2.450 GHz | project: >= -10 | -2.20 | -2.88 | -4.51 | -2.08 | -4.51 at ss_cold | dBm |
-| input 1 dB compression | >= -22 | -12.0 | -12.6 | -14.5 | -12.1 | -14.5 at ss_cold | dBm |
-| Rollett K, lowest 10 MHz to 10 GHz | > 1 | 48.3 | 51.9 | 62.0 | 42.8 | 42.8 at ff_cold | |
-| abs(Delta), highest 10 MHz to 10 GHz | < 1 | 0.53 | 0.48 | 0.53 | 0.63 | 0.63 at ff_cold | |
-| whole-circuit transient gain | >= 8 | 10.91 | 9.26 | 11.68 | 12.89 | 9.26 at ss_hot | dB |
-| supply current, idle | <= 14 at tt | 12.06 | | | | | mA |
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | worst | unit | source |
+|---|---|---|---|---|---|---|---|---|
+| corner (process, VDD, temperature, poly and MIM) | | tt, 1.80 V, 27 C | ss, 1.62 V, 85 C, low | ss, 1.62 V, -40 C, high | ff, 1.98 V, -40 C, high | | | |
+| bank code after the trim | | 0 | 1 | 0 | 0 | | | extracted |
+| S21, lowest in band | >= 8 | 10.77 | 9.22 | 11.56 | 12.80 | 9.22 at ss_hot | dB | extracted |
+| S21, highest in band | project: <= 13.5 | 10.99 | 9.29 | 11.74 | 12.93 | 12.93 at ff_cold | dB | extracted |
+| S11, highest in band | <= -7 | -15.5 | -17.5 | -14.4 | -14.6 | -14.4 at ss_cold | dB | extracted |
+| noise figure at 2.44 GHz | <= 5 (stretch 3.5) | 3.30 | 4.15 | 2.64 | 2.40 | 4.15 at ss_hot | dB | extracted, .noise |
+| input IP3, stepped single tone | >= -10 (stretch -5) | -2.26 | -2.97 | -4.51 | -1.99 | -4.51 at ss_cold | dBm | extracted |
+| input IP3, two tones 2.440/2.450 GHz | project: >= -10 | -2.20 | -2.88 | -4.51 | -2.08 | -4.51 at ss_cold | dBm | extracted |
+| input 1 dB compression | >= -22 | -12.0 | -12.6 | -14.5 | -12.1 | -14.5 at ss_cold | dBm | extracted |
+| Rollett K, lowest 10 MHz to 10 GHz | > 1 | 48.3 | 51.9 | 62.0 | 42.8 | 42.8 at ff_cold | | extracted |
+| abs(Delta), highest 10 MHz to 10 GHz | < 1 | 0.53 | 0.48 | 0.53 | 0.63 | 0.63 at ff_cold | | extracted |
+| whole-circuit transient gain | >= 8 | 10.91 | 9.26 | 11.68 | 12.89 | 9.26 at ss_hot | dB | extracted |
+| supply current, idle | <= 14 at tt | 12.06 | | | | | mA | extracted |
+| smallest bank step | project: >= 3 | 5.39 | 5.22 | 5.47 | 5.54 | 5.22 at ss_hot | % | extracted |
+| model S21 at 2.44 GHz | >= 8 | 11.13 | 9.63 | 11.85 | 13.02 | 9.63 at ss_hot | dB | model |
+| model S21 against the circuit's | <= 1 | 0.22 | 0.36 | 0.15 | 0.11 | 0.36 at ss_hot | dB | model, extracted |
+| model two-tone IIP3 against the circuit's stepped-tone fit | <= 1 | 0.07 | 0.06 | 0.20 | 0.13 | 0.20 at ss_cold | dB | model, extracted |
 
 Under mismatch (16 fixed-seed samples at tt) S21 stays between 10.52 and 11.00 dB, the input IP3
-between -2.92 and -1.79 dBm and the supply current between 11.21 and 12.84 mA. The stretch noise
-figure of 3.5 dB is missed at ss_hot.
+between -2.95 and -1.81 dBm and the supply current between 11.21 and 12.84 mA. The stretch noise
+figure of 3.5 dB is missed at ss_hot; the design notes record three attempts at it (section
+Stretch noise figure). The func bench has since been given coarser steps while idle; run again at
+the four corners with `signoff sim signoff/lna.toml func` (2026-12-25) it reads the same idle
+currents and the same gains within 0.003 dB.
 
 The extracted two-tone run at typical (`make twotone`, tones of -30 dBm at 2.440 and 2.450 GHz,
 2026-12-25) reads an input IP3 of -2.20 dBm, with the third-order products at -55.8 and
--55.6 dBc.
+-55.6 dBc, as the twotone bench does in the sign-off run.
 
-The drawn core costs about 0.56 dB of S21 against the schematic at ss_hot, which reads 9.77 dB
-without wiring (`signoff sim signoff/lna.toml sp --schematic --corner ss_hot`, 2026-12-25).
-Most of it is the follower's output wiring (about 106 fF on RF_OUT) and M1's drain-source wiring
-(91 fF). The tank sees about 0.3 pF of wiring, which moves every code 5 % down.
+## Curves
+
+Each plot is drawn by kelvane.plots (`make plots`) from the sign-off run named above, on the
+extracted core, and names that run under its title.
+
+![S21 and S11](plots/sparams.png)
+
+![Noise figure](plots/noise_figure.png)
+
+![Stepped single tone](plots/single_tone.png)
+
+![Stability](plots/stability.png)
+
+The stepped-tone plot shows the output fundamental at each step, the fitted small-signal line
+and the third-order line from the fit's a3, their intercept, and the input 1 dB point. Rollett K
+is lowest near 0.65 GHz, below the band, where the drain tank and the gate network are both far
+from resonance.
+
+## Real-number model
+
+model/lna_model.sv is a memoryless complex-envelope model of the LNA at its trimmed code, for
+system simulation. Its input is the source EMF behind 50 ohm and its output the voltage at
+RF_OUT into 150 fF and the 50 ohm port, both as envelopes in volts peak about the carrier:
+
+    y = a1 x + (3/4) a3 |x|^2 x
+
+held flat past the peak of |y|, with Gaussian input-referred noise of density e_n^2 added to x
+from a seeded stream. S21 = 2 |a1|. It reads a1, a3 and e_n^2 from a parameter file (code, a1_re,
+a1_im, a3_re, a3_im, en2, one a line) and samples on each rising clock edge at SAMPLE_HZ. The
+model bench writes that file at each corner from the blocks simulated apart: Gm of the input
+stage with its coils from the 50 ohm port (drain held at VDD), the tank's impedance at each code
+with the stage's output admittance and the follower's input admittance across it, the follower's
+gain into its load, the stepped tones of the stage and of the follower at the tank amplitude
+each step reaches, and the three blocks' noise from `.noise`. The bench trims the code on the
+composed blocks. Its parameters in the sign-off run:
+
+| parameter | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|
+| code | 0 | 1 | 0 | 0 | |
+| Gm of the input stage | 52.4 | 49.4 | 52.4 | 56.0 | mS |
+| drain impedance | 54.0 | 50.4 | 59.7 | 58.9 | ohm |
+| follower gain | 0.637 | 0.608 | 0.626 | 0.680 | |
+| model S21 (2 abs(a1)) | 11.13 | 9.63 | 11.85 | 13.02 | dB |
+| abs(a3) | 10.2 | 9.7 | 17.4 | 11.5 | 1/V^2 |
+| phase of a3 against a1 | -162.5 | -165.6 | -161.3 | -159.0 | degrees |
+| input-referred noise e_n | 0.93 | 1.10 | 0.81 | 0.76 | nV/sqrt(Hz) |
+| model noise figure | 3.20 | 3.99 | 2.60 | 2.38 | dB |
+| model two-tone IIP3 (Icarus) | -2.33 | -2.89 | -4.31 | -1.90 | dBm |
+| the circuit's stepped-tone IIP3 | -2.26 | -2.95 | -4.50 | -2.03 | dBm |
+
+The model's noise figure is an estimate from the blocks' `.noise` runs; the circuit's own is in
+the table above. `make model-check` runs the model's self-checking bench in Icarus against the
+closed forms of its equations (gain, intercept, clamp, noise variance, reset and unknown
+outputs).
+
+## Gain and the mixer
+
+The system budget asks for -17.5 dBm of input IP3 across the LNA and the mixer, with
+1/IIP3_sys = 1/IIP3_lna + G/IIP3_mixer in milliwatts and G the LNA's gain. Kelvane's gain reaches
+12.9 dB at ff_cold, so the mixer must reach the IIP3 below at each corner. The plan's -8.7 dBm
+mixer serves only ss_hot, and it would need at most 8.6 dB of LNA gain at every corner. The
+design notes (section Gain spread) price a bias that tracks the poly and the mobility.
+
+| corner | highest S21 (dB) | LNA IIP3 (dBm) | mixer IIP3 needed (dBm) |
+|---|---|---|---|
+| tt | 10.99 | -2.26 | -6.4 |
+| ss_hot | 9.29 | -2.97 | -8.1 |
+| ss_cold | 11.74 | -4.51 | -5.5 |
+| ff_cold | 12.93 | -1.99 | -4.5 |
 
 ## Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
 ranges (`make crossings` and `signoff sim benches/crossings.toml tone --corner CORNER`,
 2026-12-25, extracted; the mirror bench on the schematic since it reads device currents). Every
-row of the specification holds there, and every block works. The worst figures there are:
+row of the specification holds there, and every block works. They were run before the
+schematics' finger rows were written one device a finger; that change leaves the extracted
+figures as they were, while the mirror ratios below come from the earlier schematic. The worst
+figures there are:
 
 | figure | worst crossing | value |
 |---|---|---|
@@ -85,20 +161,6 @@ row of the specification holds there, and every block works. The worst figures t
 | Rollett K, lowest | ff, 1.98 V, -40 C, low passives | 32.4 |
 | I(M1)/(100/6 IREF) | ss, 1.62 V, -40 C, low passives | 0.970 |
 | M1 V_DS | ss, 1.62 V, -40 C, low passives | 0.26 V |
-
-## Gain and the mixer
-
-The system budget asks for -17.5 dBm of input IP3 across the LNA and the mixer, with
-1/IIP3_sys = 1/IIP3_lna + G/IIP3_mixer in milliwatts and G the LNA's gain. Kelvane's gain reaches
-12.9 dB at ff_cold, so the mixer must reach the IIP3 below at each corner. The plan's -8.7 dBm
-mixer serves only ss_hot.
-
-| corner | highest S21 (dB) | LNA IIP3 (dBm) | mixer IIP3 needed (dBm) |
-|---|---|---|---|
-| tt | 10.99 | -2.24 | -6.4 |
-| ss_hot | 9.29 | -2.94 | -8.1 |
-| ss_cold | 11.74 | -4.42 | -5.5 |
-| ff_cold | 12.93 | -1.96 | -4.4 |
 
 ## Bias and start-up
 

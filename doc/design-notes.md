@@ -139,3 +139,113 @@ Nothing was added as a row, since no crossing missed one.
 - **A cubic fit alone reads a tanh 0.5 dB high.** The fifth-order term near 1 dB of compression
   drags the A^2 coefficient. The small-signal fit carries an A^4 term as well; a tanh of known
   intercept now reads within 0.03 dB.
+
+## Model
+
+The model bench (`kelvane.model`, bench `model` in signoff/lna.toml) builds the real-number model
+from the blocks and compares it with the whole extracted circuit. The figures below are from
+`signoff sim signoff/lna.toml model --corner CORNER` on 2026-12-25, on the schematic blocks and
+the extracted core as each entry says.
+
+- **The blocks chose another bank code than the circuit.** With only the extracted wiring at G,
+  TANK and RF_OUT, the composed drain impedance at tt read 53.4 - j7.4 ohm at code 1 against the
+  circuit's 51.6 - j9.8 ohm, so the blocks trimmed to code 1 while the circuit took code 0, and
+  the model's S21 read 0.29 dB high. The bank plates' own wiring to ground (37 fF on N0, 66 fF on
+  N1) was missing, and it is in series with the bank when the switch is off. Fix: each block
+  deck takes the extracted wiring of all its signal nets (G, the cascode node, RFIN and SRC for
+  the input stage; TANK, N0 and N1 for the tank; RF_OUT and the follower's gate for the
+  follower), each capacitor in the deck that holds both its nets. Both codes then agree at
+  every corner.
+- **The follower compressed 30 % more in the drawn core than on its own.** With the wiring in
+  place the model's IIP3 still read 0.52 to 0.83 dB above the circuit's stepped-tone fit, and
+  at ff_cold the model's S21 read 0.45 dB high. Splitting the circuit's stepped tone at TANK
+  showed the stage matching its block (|c| 2.35 against 2.23 V^-2) but the follower compressing
+  at 1.95 V^-2 against the block's 1.47. Driving the block follower with the circuit's own tank
+  waveform, harmonics and all, changed nothing (1.45), and holding the stage's drain on the
+  tank block instead of an AC ground made it no worse. On the schematic the whole circuit and
+  the blocks agreed within 0.1 % at ff_cold. The cause was the devices: ngspice's multi-finger
+  device draws a different current a finger than the same fingers apart (at tt, M4 with nf=80
+  drew 5.92 mA from M4R with nf=2, the drawn fingers 5.14 mA), and Magic extracts one device a
+  finger. Fix: the schematics write every row as one device a finger. The model's IIP3 error
+  fell to 0.04 to 0.21 dB and the S21 error to 0.11 to 0.36 dB. The same change moved the
+  schematic's follower current 15 % down to the drawn core's, which had been read as a cost of
+  the wiring.
+- **Icarus 12 refused the model.** Debian's iverilog 12, which `.ci/run` installs where Icarus
+  is missing, has no whole-array assignment and reads `$fgets` only into a reg. Fix: the key
+  names are assigned one by one and the lines are read into regs; both benches pass in Icarus 12
+  and 13.
+- **`$fscanf` read across line breaks.** A line with its number missing took the next line's
+  key as its value. Fix: each line is read with `$fgets` and parsed with `$sscanf`, which must
+  find exactly a key and a number.
+- **The clamp test found the wrong peak.** The check bench's own search took the largest |y|
+  over a sweep that ran past the cubic's dip, where |y| rises again. Fix: the search stops at the
+  first maximum.
+
+## Gain spread
+
+S21 spans 9.22 dB (ss_hot) to 12.93 dB (ff_cold) on the extracted core, and the most gain sets
+the mixer IIP3 that the system budget needs (-17.5 dBm across the LNA and the mixer). The model
+bench splits the spread into its blocks (`signoff sim signoff/lna.toml model`, 2026-12-25,
+schematic blocks): from ss_hot to ff_cold Gm rises 1.08 dB (49.4 to 56.0 mS), the drain
+impedance 1.34 dB (50.4 to 58.9 ohm) and the follower's gain 0.97 dB (0.608 to 0.680). The
+first two follow the poly load (RL is 313 ohm a resistor at ss_hot and 396 ohm at ff_cold, the
+tank's other loss being the coils' fixed Q) and the mobility at a fixed bias current; the third
+follows the mobility alone.
+
+We weighed a bias that tracks the transistors and the poly, as a constant-gm reference would
+(its current goes as 1/(mu R^2), so gm R_L holds to first order). To price it we scaled the
+reference current on the extracted core, by 1.30 at ss_hot and 0.70 at ff_cold, with scratch
+copies of the sp, noise and tone decks (`signoff sim` on 2026-12-25):
+
+| corner | reference | S21, lowest to highest in band | NF | IIP3 | P1dB | supply current, estimated |
+|---|---|---|---|---|---|---|
+| ss_hot | 390 uA | 9.22 to 9.29 dB | 4.15 dB | -2.94 dBm | -12.6 dBm | 12 mA |
+| ss_hot | 507 uA | 10.10 to 10.17 dB | 3.80 dB | -2.13 dBm | -12.1 dBm | 15.7 mA |
+| ff_cold | 390 uA | 12.80 to 12.93 dB | 2.40 dB | -1.96 dBm | -12.1 dBm | 12 mA |
+| ff_cold | 273 uA | 11.54 to 11.68 dB | 2.74 dB | -2.89 dBm | -12.8 dBm | 8.4 mA |
+
+The supply current is estimated as 12.06 mA (tt) times the scale and was not simulated. The
+spread would shrink from 3.7 dB to about 1.6 dB (ss_cold's 11.74 dB then being the most), every
+row that sp, noise and tone judge still holds at both corners, and the supply current at tt is
+unchanged. The mixer IIP3 needed
+moves only from -4.5 dBm to about -5.5 dBm, because the budget's -8.7 dBm mixer holds the system
+figure only with at most 8.6 dB of LNA gain, 0.6 dB above the 8 dB floor, at every corner. No
+practical tracking holds the gain in a 0.6 dB window over these corners. We did not build it:
+it replaces the specified bias, fed from the bench reference current, with a self-biased loop
+that needs its own start-up and a new design review, for 1.1 dB of mixer IIP3. The radio's
+reference generator can deliver such a tracking current to IREF instead, and the core follows
+it as the table shows. The system item stays open in signoff/pending.
+
+## Stretch noise figure
+
+The stretch row asks for at most 3.5 dB, and the extracted core reads 4.15 dB at ss_hot. We
+split the added noise at ss_hot by device with a scratch copy of the noise bench that prints
+every contribution (`set sqrnoise`, `print all`; 2026-12-25, extracted core, each device put in
+its group by its nets): the follower's 105 ohm gate stopper 26 % (more than half of it in the
+res_high_po contact heads), the gate coil's loss 17 %, M1 19 %, the follower M3 13 %, the tank
+load 9 %, the sink 6 %, the drain coil 3 %, M2 4 %, the gate bias resistor 2 % and the rest
+under 2 % each. Everything after the tank is about half. We made three attempts, each run on the
+schematic as it stood before its rows were written one device a finger, at all four corners
+with sp, noise, tone and func, and then as an estimate on the extracted netlist with the changed
+devices swapped in by hand (no wiring for them):
+
+1. **The stopper as 10 ohm of res_generic_po** (W = 5.73 um, L = 1.2 um). NF at ss_hot 3.08 dB
+   on the schematic and 3.36 dB in the extracted estimate, every row held. With the stopper
+   gone K stays above 1 to 50 GHz and a 20 ps kick into the mixer load alone decays as before.
+   But the gain rises 0.3 to 0.5 dB, which leaves 13.44 dB at ff_cold against the project's
+   13.5 dB ceiling before the new resistor's wiring is counted, and asks about 0.5 dB more of the
+   mixer's IIP3.
+2. **Attempt 1 with a gain trim on RF_OUT** (356 ohm into 3.2 pF). NF 3.09 dB at ss_hot, but the
+   follower's extra load current costs 0.4 to 0.6 dB of IIP3, and the stretch IIP3 falls to
+   -5.03 dBm at ss_cold on the schematic. It eases a row, so we dropped it.
+3. **Attempt 1 with a follower current that no longer follows VDD.** DIBL in the pfet copy's
+   sink pair (L = 0.15 um) moves the follower's current from 4.7 to 6.3 mA over the corners,
+   about 1.2 dB of the gain spread. A cascode on the copy pair gated from IREF, MP2 at 10 um and
+   M4 at 100 fingers hold it at 4.85 to 5.16 mA. NF at ss_hot 3.09 dB on the schematic and
+   3.37 dB in the extracted estimate, the ceiling 13.21 dB at ff_cold, the worst IIP3 -3.96 dBm
+   (ss_cold) and idd 11.70 mA at tt, every row held.
+
+Attempt 3 meets the stretch row in the estimate, with 0.13 dB to spare before its wiring is
+counted. It needs a new 84 um device in the bias block and 20 more sink fingers, which do not fit
+the drawn bias and follower rings as they stand, so it is not drawn here. The stretch NF stays
+missed at ss_hot (4.15 dB, extracted), and the figure is printed by every run.
