@@ -174,24 +174,27 @@ corners, so the idle current is read from 700 to 800 ns and the tone follows at 
 
 ## Block benches
 
-From `make blocks` on 2026-12-25: blk_mirror and blk_gm3 on the schematic, since they read
-device currents and inner nodes, and blk_tank on the extracted core. These are design aids and
-gate nothing.
+From `make blocks` on 2026-12-25, after the schematics' rows were written one device a finger:
+blk_mirror and blk_gm3 on the schematic, since they read device currents and inner nodes, and
+blk_tank on the extracted core. These are design aids and gate nothing, except blk_tank's
+smallest step, which row bank_step holds in the sign-off run.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|
-| I(M1) / (100/6 IREF) | 0.990 | 0.976 | 0.981 | 1.026 | |
-| I(M4) / (40 I(M4R)) | 0.988 | 0.974 | 0.976 | 0.995 | |
-| M1 V_DS, M1 replica V_DS | 0.389, 0.343 | 0.370, 0.339 | 0.261, 0.234 | 0.393, 0.331 | V |
+| I(M1) / (100/6 IREF) | 0.990 | 0.976 | 0.980 | 1.027 | |
+| I(M4) / (40 I(M4R)) | 0.988 | 0.968 | 0.968 | 1.003 | |
+| follower current I(M4) | 5.29 | 4.67 | 4.52 | 6.39 | mA |
+| M1 V_DS, M1 replica V_DS | 0.389, 0.343 | 0.367, 0.337 | 0.258, 0.232 | 0.395, 0.332 | V |
 | tank centre, codes 0 / 1 / 2 / 3 (extracted) | 2.61 / 2.40 / 2.25 / 2.12 | 2.74 / 2.53 / 2.37 / 2.24 | 2.49 / 2.28 / 2.13 / 2.01 | 2.50 / 2.29 / 2.13 / 2.01 | GHz |
 | tank loaded Q at code 1 (extracted) | 2.95 | 2.66 | 3.21 | 3.21 | |
 | M1 current density, operating point | 18.6 | 18.3 | 18.5 | 19.3 | uA/um |
-| M1 current density at its gm3 null (at its V_DS) | 13.4 | 12.2 | 10.8 | 14.8 | uA/um |
+| M1 current density at its gm3 null (at its V_DS) | 13.4 | 12.1 | 10.8 | 14.8 | uA/um |
 | M1's own intercept (gate-source peak) | 0.69 | 0.66 | 0.54 | 0.73 | V |
-| degenerated stage: Gm, intercept at the gate | 46.2, 0.62 | 42.1, 0.61 | 47.7, 0.53 | 50.2, 0.65 | mS, V |
+| degenerated stage: Gm, intercept at the gate | 46.2, 0.62 | 42.1, 0.61 | 47.7, 0.53 | 50.3, 0.66 | mS, V |
 
 M1 sits 1.3 to 1.7 times above the current density of its own gm3 null, on the compressive
-side, at every corner. The bank spans 20 to 22 % in steps of 6.7 to 7.2 %.
+side, at every corner. The bank spans 20 to 22 % in steps of 6.7 to 7.2 % on average, the
+smallest 5.2 to 5.5 %.
 
 ## Layout
 
