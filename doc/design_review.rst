@@ -116,8 +116,8 @@ Second review
        the system at -17.5 dBm
      - row s21_ceiling (12.93 dB at ff_cold); doc/datasheet.md
      - open: with S21 of at least 8 dB at ss_hot and a 3.7 dB spread over the corners, the gain
-       cannot come down to the 8.8 dB that the budgeted mixer would allow. The mixer needs
-       -4.4 dBm at ff_cold (signoff/pending: system_iip3)
+       cannot come down to the 8.6 dB that the budgeted mixer would allow. The mixer needs
+       -4.5 dBm at ff_cold (signoff/pending: system_iip3)
 
 Review of the first circuit
 ---------------------------
@@ -174,8 +174,14 @@ textbook S-matrix of published Rollett K) agreed with the project's figures.
      - system budget
      - one recorded analysis of a spread-narrowing load or bias within the four blocks, built
        only where no row loses
-     - row s21_ceiling; signoff/pending: system_iip3
-     - open (signoff/pending: system_iip3)
+     - row s21_ceiling; doc/design-notes.md, section Gain spread: the model bench splits the
+       3.7 dB into Gm 1.08 dB, drain impedance 1.34 dB and follower 0.97 dB, and a reference
+       current scaled as a poly- and mobility-tracking bias would (1.30 at ss_hot, 0.70 at
+       ff_cold, sp, noise and tone on the extracted core, 2026-12-25) narrows it to 1.6 dB with
+       every row held; the mixer then needs -5.5 dBm instead of -4.5 dBm, while the budget's
+       -8.7 dBm needs at most 8.6 dB of gain at every corner
+     - analysed, not built (it replaces the specified bias fed from the bench reference with a
+       self-biased loop); open in signoff/pending: system_iip3
 
 Review of the plan for the drawn core and the model
 ---------------------------------------------------
@@ -200,7 +206,11 @@ Review of the plan for the drawn core and the model
        patches layout/lna_core.py alone with ``build = "make -B gds"``; ``signoff run
        signoff/lna_core.toml --only faults`` (2026-12-25) catches it in lvs (XBI/XM1R0 W=21 in
        the schematic, 19.8 in the layout)
-     - done for the layout slip; the circuit slips come with the model (signoff/pending: faults)
+     - done: the two circuit slips (tests/faults/stopper_narrow.patch and
+       bank_switch_gate.patch) patch ip/ and layout/lna_core.py with ``build = "make -B gds"``;
+       ``signoff run signoff/lna.toml --only faults`` (2026-12-25) caught the bank slip in
+       bank_step (0.04 % at ff_cold) and, after the model's fit was made to take a ladder that
+       stops short of 1 dB, the whole run at 12:26 caught both
    * - RV-6
      - with only lna_core listed, the model bench cannot name the leaves; listed with
        ``bench = "func"`` their stand-in fails, since func reaches only the extracted core, and
@@ -208,8 +218,12 @@ Review of the plan for the drawn core and the model
      - binding rows
      - the leaves listed with ``bench = "model"``; the block decks take the extracted capacitance
        at G, TANK and RF_OUT from the extracted netlist
-     - rows model_s21, model_iip3, model_gain met at every corner
-     - not built yet (signoff/pending: model)
+     - rows model_s21, model_iip3, model_gain met at every corner in ``signoff run
+       signoff/lna.toml`` (12:26 UTC, 2026-12-25): S21 error at most 0.36 dB, IIP3 error at most
+       0.20 dB. The wiring of all the blocks' signal nets was needed, not only of G, TANK and
+       RF_OUT, and the schematics' multi-finger devices had to be written one device a finger
+       (doc/design-notes.md, section Model)
+     - done
    * - RV-7
      - a model fault that raises the gain fails no model row: the sink reference drawn with one
        finger of two doubles the follower's current and adds about 0.6 dB, model_gain (at least
@@ -217,8 +231,10 @@ Review of the plan for the drawn core and the model
      - fault check
      - a slip that lowers the gain below 8 dB at some corner (the gate stopper drawn narrow, or
        the sink with half its fingers)
-     - the fault caught by a model row
-     - not built yet (signoff/pending: faults)
+     - the fault caught by a model row: with the stopper drawn 0.35 um wide (1.6 kohm at tt) the
+       model's S21 reads -0.51 dB at tt and 0.47 dB at ff_cold, and model_gain fails at every
+       corner (``signoff sim`` of the patched copy, 2026-12-25, and the whole run's faults check)
+     - done
    * - RV-8
      - Magic extracts each finger as a device, about 370 instead of 123; 33 CPU-minutes of
        transients become about 95, and with the model bench, the faults and the analog
@@ -232,7 +248,12 @@ Review of the plan for the drawn core and the model
        every bench, the transients and their mismatch samples included, runs on the extracted core
        and no tone run is left to a make target; ``.ci/run`` on a clean clone with an empty HOME
        took 18.7 minutes on 8 cores (2026-12-25)
-     - fixed; the model bench and its faults will add to the time
+     - fixed; with the model bench and its faults the whole ``signoff run signoff/lna.toml``
+       took 25.4 minutes while ``make blocks`` ran beside it, so func was given coarse steps
+       while idle (a fifth of its CPU time, the same figures within 0.003 dB) and the stepped
+       tones a 10 ps step (26 % less CPU time, IIP3 within 0.09 dB at every corner);
+       ``.ci/run`` on a clean clone with an empty HOME then took 13.8 minutes on 8 cores
+       (2026-12-25), the whole specification signed off (SIGNOFF PASS) in it
    * - RV-9
      - both RV-1 bypasses together (+0.31 and +0.32 dB at tt) take ff_cold from 13.02 to about
        13.65 dB against the project's 13.5 dB
