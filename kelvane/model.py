@@ -294,11 +294,5 @@ def compute(arguments):
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="kelvane.model")
-    parser.add_argument("--f0", type=float, required=True)
-    parser.add_argument("--t0", type=float, required=True)
-    parser.add_argument("--steps", type=int, required=True)
-    parser.add_argument("--cycles", type=int, required=True)
-    parser.add_argument("--settle", type=int, required=True)
-    arguments = parser.parse_args()
+    arguments = tone.ladder_options(argparse.ArgumentParser(prog="kelvane.model")).parse_args()
     post.main("kelvane.model", lambda: compute(arguments))

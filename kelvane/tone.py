@@ -149,12 +149,16 @@ def compute(arguments):
     return figures(result)
 
 
-if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="kelvane.tone")
+def ladder_options(parser):
+    # the stepped tone's ladder, as the tone bench's deck sets it
     parser.add_argument("--f0", type=float, required=True)
     parser.add_argument("--t0", type=float, required=True)
     parser.add_argument("--steps", type=int, required=True)
     parser.add_argument("--cycles", type=int, required=True)
     parser.add_argument("--settle", type=int, required=True)
-    arguments = parser.parse_args()
+    return parser
+
+
+if __name__ == "__main__":
+    arguments = ladder_options(argparse.ArgumentParser(prog="kelvane.tone")).parse_args()
     post.main("kelvane.tone", lambda: compute(arguments))
