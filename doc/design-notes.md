@@ -168,7 +168,7 @@ the extracted core as each entry says.
   drew 5.92 mA from M4R with nf=2, the drawn fingers 5.14 mA), and Magic extracts one device a
   finger. Fix: the schematics write every row as one device a finger. The model's IIP3 error
   fell to 0.04 to 0.21 dB and the S21 error to 0.11 to 0.36 dB. The same change moved the
-  schematic's follower current 15 % down to the drawn core's, which had been read as a cost of
+  schematic's follower current about 13 % down to the drawn core's, which had been read as a cost of
   the wiring.
 - **Icarus 12 refused the model.** Debian's iverilog 12, which `.ci/run` installs where Icarus
   is missing, has no whole-array assignment and reads `$fgets` only into a reg. Fix: the key
