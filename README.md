@@ -104,7 +104,7 @@ project's own.
 |---|---|
 | `make` | the RF benches at tt and the results table (build/results_tt.md) |
 | `make gds` | the drawn core, build/gds/lna_core.gds, from layout/lna_core.py (klayout.db) |
-| `make test` | the measurement code's tests (pytest), the GDS, then `signoff run` on each configuration in signoff/; this is the CI command |
+| `make test` | the measurement code's tests (pytest), the model's self-checking bench in Icarus, the GDS, then `signoff run` on each configuration in signoff/; this is the CI command |
 | `make table` | every row at the four corners with its worst, from the last `signoff run signoff/lna.toml` |
 | `make blocks` | the block benches at the four corners: mirror ratios, gm3 against bias (both on the schematic), tank centres (extracted) |
 | `make twotone` | two tones at 2.440 and 2.450 GHz at tt, on the extracted core |
