@@ -208,9 +208,10 @@ Review of the plan for the drawn core and the model
        the schematic, 19.8 in the layout)
      - done: the two circuit slips (tests/faults/stopper_narrow.patch and
        bank_switch_gate.patch) patch ip/ and layout/lna_core.py with ``build = "make -B gds"``;
-       ``signoff run signoff/lna.toml --only faults`` (2026-12-25) caught the bank slip in
-       bank_step (0.04 % at ff_cold) and, after the model's fit was made to take a ladder that
-       stops short of 1 dB, the whole run at 12:26 caught both
+       a first ``signoff run signoff/lna.toml --only faults`` (2026-12-25) caught the bank slip
+       in bank_step (0.04 % at ff_cold) while the stopper's copy crashed the model's fit; with
+       the fit made to take a ladder that stops short of 1 dB, a second run (13:46 UTC) caught
+       both, the stopper in model_gain (-1.11 to 0.47 dB over the corners)
    * - RV-6
      - with only lna_core listed, the model bench cannot name the leaves; listed with
        ``bench = "func"`` their stand-in fails, since func reaches only the extracted core, and
