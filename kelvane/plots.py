@@ -87,15 +87,13 @@ def ladder(config_path):
     words = shlex.split(benches[0]["post"])
     if words[:3] != ["python3", "-m", "kelvane.tone"]:
         raise ValueError(f"{config_path}: tone post line is not kelvane.tone: {words[:3]}")
-    kinds = {"--f0": float, "--t0": float, "--steps": int, "--cycles": int, "--settle": int}
-    options = words[3:]
-    unparsed = ValueError(f"{config_path}: unparsed tone post line {benches[0]['post']!r}")
-    if len(options) != 2 * len(kinds) or sorted(options[0::2]) != sorted(kinds):
-        raise unparsed
+    # the tone bench's own options, so that a ladder it would refuse is refused here too
+    parser = tone.ladder_options(argparse.ArgumentParser(add_help=False, exit_on_error=False))
     try:
-        return {name[2:]: kinds[name](value) for name, value in zip(options[0::2], options[1::2])}
-    except ValueError:
-        raise unparsed from None
+        options = parser.parse_args(words[3:])
+    except (argparse.ArgumentError, SystemExit):
+        raise ValueError(f"{config_path}: unparsed tone post line {benches[0]['post']!r}") from None
+    return vars(options)
 
 
 # READING: one corner's sweeps and tone
