@@ -33,11 +33,12 @@ def at_frequency(frequency, frequency_wanted, name):
     return matches[0]
 
 
-def noise_figure(noise_plot, ac_plot, frequency=FREQUENCY, resistance=RESISTANCE):
+def noise_figure(noise_plot, ac_plot, frequency=FREQUENCY, resistance=RESISTANCE,
+                 output_name="v(port2)"):
     index = at_frequency(noise_plot.vector("frequency"), frequency, "noise plot")
     output = power_density(noise_plot, "onoise_spectrum")[index]
     referred = power_density(noise_plot, "inoise_spectrum")[index]
-    gain = numpy.abs(ac_plot.vector("v(port2)")[
+    gain = numpy.abs(ac_plot.vector(output_name)[
         at_frequency(ac_plot.vector("frequency"), frequency, "AC plot")])
     return figure(output, referred, gain, resistance)
 
@@ -85,16 +86,21 @@ def noise_figures(noise_plot, ac_plot, resistance=RESISTANCE):
     return frequency, figures
 
 
-def compute(frequency):
+def compute(frequency, output_name="v(port2)", resistance=RESISTANCE):
+    # the AC run drives a 1 V EMF from the source resistance into output_name
     folder = post.run_folder()
     noise_plot = post.load(folder, "noise.raw", "frequency", "onoise_spectrum",
                            "inoise_spectrum")
-    ac_plot = post.load(folder, "noise_ac.raw", "frequency", "v(port2)")
-    return [("nf_db", float(noise_figure(noise_plot, ac_plot, frequency)))]
+    ac_plot = post.load(folder, "noise_ac.raw", "frequency", output_name)
+    return [("nf_db", float(noise_figure(noise_plot, ac_plot, frequency, resistance,
+                                         output_name)))]
 
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(prog="kelvane.noise")
     parser.add_argument("--f0", type=float, default=FREQUENCY)
+    parser.add_argument("--output", default="v(port2)")
+    parser.add_argument("--resistance", type=float, default=RESISTANCE)
     arguments = parser.parse_args()
-    post.main("kelvane.noise", lambda: compute(arguments.f0))
+    post.main("kelvane.noise",
+              lambda: compute(arguments.f0, arguments.output, arguments.resistance))

@@ -5,6 +5,8 @@ import numpy
 from kelvane import post, waveform
 
 RESISTANCE = 50.0
+# a differential source: two 50 ohm sides in series
+DIFFERENTIAL_RESISTANCE = 2 * RESISTANCE
 # |G/a1 - 1| at 0.01, 0.05 and 1 dB of gain change
 LINEAR = 0.00115
 WINDOW_LOW = 0.00574
@@ -19,7 +21,8 @@ class FitError(ValueError):
     pass
 
 
-def steps_from_waveform(time, emf, port2, f0, t0, steps, cycles, settle, per_cycle=64):
+def steps_from_waveform(time, emf, port2, f0, t0, steps, cycles, settle, per_cycle=64,
+                        resistance=RESISTANCE):
     if steps < 1 or cycles < 1 or not 0 <= settle < cycles:
         raise FitError(f"bad ladder: {steps} steps of {cycles} cycles, {settle} to settle")
     time = waveform.check_time(time, emf, port2)
@@ -31,7 +34,7 @@ def steps_from_waveform(time, emf, port2, f0, t0, steps, cycles, settle, per_cyc
         outputs[step] = waveform.fundamental(time, port2, f0, start, cycles - settle, per_cycle)
     if numpy.any(sources == 0):
         raise FitError("a step has no EMF tone")
-    return waveform.available_dbm(sources, RESISTANCE), outputs / sources
+    return waveform.available_dbm(sources, resistance), outputs / sources
 
 
 def within(gains, a1):
@@ -64,8 +67,9 @@ def small_signal_fit(amplitude2, gains):
     raise FitError("the set of steps within 1 dB of a1 does not settle")
 
 
-def intercept(powers_dbm, gains):
-    # the cubic's intercept alone, for a ladder that need not reach 1 dB of compression
+def intercept(powers_dbm, gains, resistance=RESISTANCE):
+    # the cubic's intercept alone, for a ladder that need not reach 1 dB of compression;
+    # powers are available from a source of that resistance
     powers_dbm = numpy.asarray(powers_dbm, dtype=float)
     gains = numpy.asarray(gains, dtype=complex)
     if powers_dbm.shape != gains.shape or powers_dbm.ndim != 1:
@@ -76,7 +80,7 @@ def intercept(powers_dbm, gains):
         raise FitError("step powers do not rise")
     if numpy.any(gains == 0):
         raise FitError("a step has zero gain")
-    amplitude2 = 8 * RESISTANCE * 1e-3 * 10 ** (powers_dbm / 10)
+    amplitude2 = 8 * resistance * 1e-3 * 10 ** (powers_dbm / 10)
     a1, b, members = small_signal_fit(amplitude2, gains)
     deviation = numpy.abs(gains / a1 - 1)
     linear = numpy.count_nonzero(deviation < LINEAR)
@@ -98,7 +102,7 @@ def intercept(powers_dbm, gains):
     if not abs(c) > 0:
         raise FitError("the fitted a3 is zero")
     intercept2 = 1 / abs(c)
-    iip3_dbm = 10 * numpy.log10(intercept2 / (8 * RESISTANCE) / 1e-3)
+    iip3_dbm = 10 * numpy.log10(intercept2 / (8 * resistance) / 1e-3)
     return {
         "a1": a1,
         "c": c,
@@ -112,8 +116,8 @@ def intercept(powers_dbm, gains):
     }
 
 
-def fit(powers_dbm, gains):
-    result = intercept(powers_dbm, gains)
+def fit(powers_dbm, gains, resistance=RESISTANCE):
+    result = intercept(powers_dbm, gains, resistance)
     powers_dbm = numpy.asarray(powers_dbm, dtype=float)
     gains = numpy.asarray(gains, dtype=complex)
 
@@ -131,9 +135,10 @@ def fit(powers_dbm, gains):
     return {**result, "p1db_dbm": float(p1db_dbm)}
 
 
-def fit_waveform(time, emf, port2, f0, t0, steps, cycles, settle):
-    powers_dbm, gains = steps_from_waveform(time, emf, port2, f0, t0, steps, cycles, settle)
-    return fit(powers_dbm, gains)
+def fit_waveform(time, emf, port2, f0, t0, steps, cycles, settle, resistance=RESISTANCE):
+    powers_dbm, gains = steps_from_waveform(time, emf, port2, f0, t0, steps, cycles, settle,
+                                            resistance=resistance)
+    return fit(powers_dbm, gains, resistance)
 
 
 def figures(result):
@@ -142,10 +147,19 @@ def figures(result):
 
 
 def compute(arguments):
-    plot = post.load(post.run_folder(), "tone.raw", "time", "v(emf)", "v(port2)")
-    result = fit_waveform(plot.vector("time"), plot.vector("v(emf)"),
-                          plot.vector("v(port2)"), arguments.f0, arguments.t0,
-                          arguments.steps, arguments.cycles, arguments.settle)
+    ladder = (arguments.f0, arguments.t0, arguments.steps, arguments.cycles, arguments.settle)
+    if arguments.differential:
+        # lnad: EMF and output across each pair, into 100 ohm
+        plot = post.load(post.run_folder(), "tone.raw", "time", "v(emfp)", "v(emfn)",
+                         "v(port3)", "v(port4)")
+        result = fit_waveform(plot.vector("time"),
+                              plot.vector("v(emfp)") - plot.vector("v(emfn)"),
+                              plot.vector("v(port3)") - plot.vector("v(port4)"), *ladder,
+                              resistance=DIFFERENTIAL_RESISTANCE)
+    else:
+        plot = post.load(post.run_folder(), "tone.raw", "time", "v(emf)", "v(port2)")
+        result = fit_waveform(plot.vector("time"), plot.vector("v(emf)"),
+                              plot.vector("v(port2)"), *ladder)
     return figures(result)
 
 
@@ -160,5 +174,8 @@ def ladder_options(parser):
 
 
 if __name__ == "__main__":
-    arguments = ladder_options(argparse.ArgumentParser(prog="kelvane.tone")).parse_args()
+    parser = ladder_options(argparse.ArgumentParser(prog="kelvane.tone"))
+    parser.add_argument("--differential", action="store_true",
+                        help="lnad: v(emfp) - v(emfn) into v(port3) - v(port4), 100 ohm")
+    arguments = parser.parse_args()
     post.main("kelvane.tone", lambda: compute(arguments))

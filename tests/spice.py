@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^([a-z0-9_]+) = (-?[0-9]+(?:\.[0-9]+)?)$")
@@ -53,3 +55,17 @@ def figures(result):
 
 def failed(result):
     return result.returncode != 0 and result.stdout == "" and "error" in result.stderr
+
+
+def write_raw(path, vectors, name="Transient Analysis"):
+    # one real plot in ngspice's binary layout; the first vector is the scale
+    names = list(vectors)
+    table = numpy.column_stack([numpy.asarray(vectors[key], dtype="<f8") for key in names])
+    entries = [f"\t{index}\t{key}\t" + ("time" if key == "time" else
+                                         "current" if key.startswith("i") else "voltage")
+               for index, key in enumerate(names)]
+    lines = ["Title: synthetic", "Date: none", f"Plotname: {name}", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:",
+             *entries, "Binary:"]
+    Path(path).write_bytes(("\n".join(lines) + "\n").encode() + table.tobytes())
+    return Path(path)

@@ -118,3 +118,18 @@ def test_sweep_with_a_bad_point_names_it(tmp_path):
     ac_plot.vectors["v(port2)"][3] = numpy.nan
     with pytest.raises(ValueError, match="at 2.12e\\+09 Hz: gain"):
         noise.noise_figures(noise_plot, ac_plot)
+
+
+def test_differential_pad(tmp_path):
+    # a 6 dB pad a side between 100 ohm differential ports reads 6 dB; taken as a
+    # 50 ohm source it would read about 8.43 dB
+    folder = simulate(deck("pad_noise_differential.sp"), tmp_path)
+    values = figures(post("kelvane.noise", folder, "--output", "vd", "--resistance", 100))
+    assert values["nf_db"] == pytest.approx(6, abs=0.01)
+    single = figures(post("kelvane.noise", folder, "--output", "vd"))
+    assert single["nf_db"] == pytest.approx(10 * math.log10(1 + 2 * (10 ** 0.6 - 1)), abs=0.01)
+
+
+def test_differential_pad_without_its_output_fails(tmp_path):
+    folder = simulate(deck("pad_noise_differential.sp"), tmp_path)
+    assert failed(post("kelvane.noise", folder, "--resistance", 100))

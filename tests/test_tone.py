@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from kelvane import tone
+from kelvane import rawfile, tone
 from spice import CASES, deck, failed, figures, post, simulate
 
 F0 = 2.44e9
@@ -169,3 +169,59 @@ def test_post_on_expansive_bench(tmp_path):
 
 def test_post_with_more_steps_than_the_transient_fails(bench):
     assert failed(post("kelvane.tone", bench, *arguments(steps=40)))
+
+
+@pytest.fixture(scope="module")
+def differential(tmp_path_factory):
+    return simulate((CASES / "tone_differential.sp").read_text(),
+                    tmp_path_factory.mktemp("tone_differential"))
+
+
+def test_post_on_differential_bench(differential):
+    # the intercept in dBm available from the 100 ohm differential source
+    values = figures(post("kelvane.tone", differential, *arguments(), "--differential"))
+    assert list(values) == ["iip3_dbm", "iip3_sign", "p1db_dbm", "a1_db", "iip3_steps"]
+    assert values["iip3_dbm"] == pytest.approx(-5, abs=0.05)
+    assert values["iip3_sign"] == -1
+    assert values["p1db_dbm"] == pytest.approx(-5 + 10 * numpy.log10(1 - 10 ** -0.05),
+                                               abs=0.1)
+    assert values["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
+    assert values["iip3_steps"] == 13
+    # the single-ended reading finds no v(emf) in a differential ladder
+    assert failed(post("kelvane.tone", differential, *arguments()))
+
+
+def test_differential_intercept_follows_its_parameter(tmp_path):
+    values = figures(post("kelvane.tone", simulate(deck("tone_differential.sp", iip3_dbm=-11),
+                                                   tmp_path), *arguments(), "--differential"))
+    assert values["iip3_dbm"] == pytest.approx(-11, abs=0.05)
+
+
+def test_fifty_ohm_or_one_side_misses_a_factor_of_two(tmp_path):
+    # without the common-mode tone, so that one side alone is half the differential EMF
+    plot = rawfile.find(rawfile.read(simulate(deck("tone_differential.sp", common=0), tmp_path)
+                                     / "tone.raw"), "time")
+    time = plot.vector("time")
+    emfp, emfn = plot.vector("v(emfp)"), plot.vector("v(emfn)")
+    output = plot.vector("v(port3)") - plot.vector("v(port4)")
+    ladder = (F0, T0, STEPS, CYCLES, SETTLE)
+    right = tone.fit_waveform(time, emfp - emfn, output, *ladder, resistance=100)
+    assert right["iip3_dbm"] == pytest.approx(-5, abs=0.05)
+    # the same EMF into 50 ohm: twice the available power at every step
+    fifty = tone.fit_waveform(time, emfp - emfn, output, *ladder)
+    assert fifty["iip3_dbm"] - right["iip3_dbm"] == pytest.approx(10 * numpy.log10(2), abs=1e-6)
+    assert fifty["a1_db"] == pytest.approx(right["a1_db"], abs=1e-9)
+    # one side alone in 50 ohm: half the EMF, so 6 dB on the gain and 3 dB off the intercept
+    side = tone.fit_waveform(time, emfp, output, *ladder)
+    assert side["a1_db"] - right["a1_db"] == pytest.approx(20 * numpy.log10(2), abs=1e-3)
+    assert side["iip3_dbm"] - right["iip3_dbm"] == pytest.approx(-10 * numpy.log10(2), abs=0.01)
+
+
+def test_resistance_is_an_argument_of_the_fit():
+    # powers of one ladder quoted for 100 ohm instead of 50 ohm are 3 dB lower for the
+    # same amplitudes, and so is the intercept
+    gains = 2.0 * (1 - 10 ** ((POWERS + 5) / 10))
+    at_fifty = tone.intercept(POWERS, gains)
+    at_hundred = tone.intercept(POWERS - 10 * numpy.log10(2), gains, resistance=100)
+    assert at_hundred["iip3_dbm"] == pytest.approx(at_fifty["iip3_dbm"] - 10 * numpy.log10(2))
+    assert at_hundred["a1_db"] == pytest.approx(at_fifty["a1_db"])
