@@ -1,50 +1,5 @@
-* FINGER ROWS: one device a finger, as the extraction gives them, since ngspice's
-* multi-finger device (nf) draws up to 10 % more than the same fingers apart
-.subckt lna_m3_row D G S VSS
-XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857
-.ends lna_m3_row
+.include lna_buffer_rows.sp
 
-.subckt lna_m4_row D G S VSS
-XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868
-.ends lna_m4_row
 .subckt lna_buffer IN OUT VBSF VDD VSS
 
 * GATE STOPPER: about 105 ohm with its contact heads; damps the follower's negative

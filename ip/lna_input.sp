@@ -1,58 +1,5 @@
-* INPUT DEVICE ROW: 20 unit fingers of 3.5 um sharing 0.33 um strips, a dummy
-* at each end on the row's source
-.subckt lna_m1_row D G S VSS
-XU0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XU19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83
-XD0 S S S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83
-XD1 S S S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83
-.ends lna_m1_row
+.include lna_input_rows.sp
 
-* M2 ROW: 25 fingers of 3.5 um; one device a finger, as the extraction gives them
-.subckt lna_m2_row D G S VSS
-XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF20 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF21 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF22 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF23 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-XF24 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808
-.ends lna_m2_row
 .subckt lna_input RFIN VB VC SRC D VDD VSS
 
 * DC BLOCK: 4 pF, seven times Cgs, so the match barely depends on it; the bottom

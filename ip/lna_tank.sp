@@ -1,30 +1,5 @@
-* SWITCH ROW: 24 fingers of 5 um; one device a finger, as the extraction gives them
-.subckt lna_switch_row D G S VSS
-XF0 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF1 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF2 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF3 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF4 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF5 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF6 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF7 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF8 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF9 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF10 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF11 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF12 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF13 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF14 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF15 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF16 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF17 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF18 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF19 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF20 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF21 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF22 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-XF23 D G S VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692
-.ends lna_switch_row
+.include lna_tank_rows.sp
+
 .subckt lna_tank TANK B0 B1 VDD VSS
 
 * LOAD: 4 x 356 ohm in parallel, with the coil's loss 60 ohm at the drain (Q_L 3.3).
