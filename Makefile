@@ -15,13 +15,23 @@ CROSSINGS = ss_cold_high_supply ff_hot_low_supply_low_passives ff_hot_low_supply
 	ss_hot_high_passives ss_cold_low_passives ff_cold_low_passives tt_low_passives tt_high_passives \
 	ff_cold_low_supply
 
-.PHONY: all gds picture plots typical results table test pytest model-check signoff pending blocks \
+.PHONY: all deps rows gds picture plots typical results table test pytest model-check signoff pending blocks \
 	twotone crossings clean
 
 all: results
 
+# PYTHON PACKAGES: installed from requirements.txt when one of them is missing
+deps:
+	@$(PYTHON) -c "import numpy, skrf, pytest, klayout.db" 2> /dev/null || { \
+	  echo "Installing requirements.txt into $(PYTHON)"; \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; }
+
+# FINGER ROWS: the generated row subcircuits beside their blocks in ip/
+rows:
+	$(PYTHON) ip/rows.py ip
+
 # TYPICAL CORNER: every RF bench once, then the results table
-typical: gds
+typical: deps gds
 	for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; \
 	done
@@ -53,9 +63,9 @@ plots:
 	$(PYTHON) -m kelvane.plots --runs build/signoff/lna/spec --out doc/plots --run "$(RUN)"
 
 # CI
-test: pytest model-check gds signoff pending
+test: deps pytest model-check gds signoff pending
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 # MODEL against the closed forms of its equations, in Icarus
@@ -96,3 +106,40 @@ twotone: gds
 
 clean:
 	rm -rf build
+
+# TOUCHSTONE: the S-parameters of the last signoff run at each corner, into build/touchstone/;
+# lnad's too when build/signoff/lnad exists (said either way), and LNAD=required fails
+# without it; a corner whose run is missing fails the target after the rest are written
+.PHONY: touchstone
+touchstone:
+	status=0; \
+	$(PYTHON) -m kelvane.touchstone lna || status=1; \
+	$(PYTHON) -m kelvane.touchstone lnad $(if $(filter required,$(LNAD)),,--if-run) || status=1; \
+	exit $$status
+
+# KELVANE-D: every bench at tt with its table, the corner table from the last signoff run,
+# and the middle settings' stepped tones at the four corners
+LNAD_CONFIG = signoff/lnad.toml
+LNAD_BENCHES = sp noise tone_high tone_low func step
+.PHONY: lnad lnad-table lnad-tones stage
+
+lnad: deps
+	for bench in $(LNAD_BENCHES); do \
+	  $(SIGNOFF) sim $(LNAD_CONFIG) $$bench --corner tt --samples 0 --out build/lnad_typical/$$bench || exit 1; \
+	done
+	$(PYTHON) -m kelvane.results --run "make lnad on $(DATE)" --corners tt build/lnad_typical/*/spec/values.csv > build/results_lnad_tt.md
+	cat build/results_lnad_tt.md
+
+lnad-table:
+	$(PYTHON) -m kelvane.results --run "signoff run $(LNAD_CONFIG), read on $(DATE)" --corners $(subst $(space),$(comma),$(CORNERS)) \
+	  --limits $(LNAD_CONFIG) build/signoff/lnad/spec/values.csv > build/results_lnad.md
+	cat build/results_lnad.md
+
+lnad-tones: deps
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(LNAD_CONFIG) tone_mid --corner $$corner --samples 0 --at setting=1,2 --out build/lnad_tones/$$corner || exit 1; \
+	done
+
+# STAGE: lna's input stage alone at ss_cold, its compression against current and switched aids
+stage: deps
+	$(SIGNOFF) sim $(CONFIG) blk_stage --schematic --corner ss_cold --samples 0 --out build/stage

@@ -1,0 +1,19 @@
+Kelvane-D stepped tone at 2.44 GHz in the highest gain setting, after the bank trim
+.include lnad_fixture.sp
+
+vdd vdd_s 0 {vdd}
+iref 0 iref 390u
+
+* GAIN CODE 3
+eg0 g0s 0 vdd_s 0 1
+eg1 g1s 0 vdd_s 0 1
+
+.param pstart=-36
+.include lnad_ladder.sp
+
+.option reltol=1e-4
+.control
+tran 2p 365n 0 10p
+write tone.raw v(emfp) v(emfn) v(port3) v(port4)
+.endc
+.end
