@@ -144,8 +144,8 @@ def arguments(steps=STEPS):
     return ["--f0", F0, "--t0", T0, "--steps", steps, "--cycles", CYCLES, "--settle", SETTLE]
 
 
-def test_post_on_cubic_bench(bench):
-    values = figures(post("kelvane.tone", bench, *arguments()))
+def check_cubic(values):
+    # the case decks' cubic: a1 = 2, IIP3 -5 dBm, compressive
     assert list(values) == ["iip3_dbm", "iip3_sign", "p1db_dbm", "a1_db", "iip3_steps"]
     assert values["iip3_dbm"] == pytest.approx(-5, abs=0.05)
     assert values["iip3_sign"] == -1
@@ -153,6 +153,10 @@ def test_post_on_cubic_bench(bench):
                                                abs=0.1)
     assert values["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
     assert values["iip3_steps"] == 13
+
+
+def test_post_on_cubic_bench(bench):
+    check_cubic(figures(post("kelvane.tone", bench, *arguments())))
 
 
 def test_post_on_expansive_bench(tmp_path):
@@ -179,14 +183,7 @@ def differential(tmp_path_factory):
 
 def test_post_on_differential_bench(differential):
     # the intercept in dBm available from the 100 ohm differential source
-    values = figures(post("kelvane.tone", differential, *arguments(), "--differential"))
-    assert list(values) == ["iip3_dbm", "iip3_sign", "p1db_dbm", "a1_db", "iip3_steps"]
-    assert values["iip3_dbm"] == pytest.approx(-5, abs=0.05)
-    assert values["iip3_sign"] == -1
-    assert values["p1db_dbm"] == pytest.approx(-5 + 10 * numpy.log10(1 - 10 ** -0.05),
-                                               abs=0.1)
-    assert values["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
-    assert values["iip3_steps"] == 13
+    check_cubic(figures(post("kelvane.tone", differential, *arguments(), "--differential")))
     # the single-ended reading finds no v(emf) in a differential ladder
     assert failed(post("kelvane.tone", differential, *arguments()))
 
