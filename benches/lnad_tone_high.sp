@@ -13,7 +13,7 @@ eg1 g1s 0 vdd_s 0 1
 
 .option reltol=1e-4
 .control
-tran 2p 365n 0 10p
+tran 2p 250n 0 10p
 write tone.raw v(emfp) v(emfn) v(port3) v(port4)
 .endc
 .end

@@ -15,7 +15,7 @@ eg1 g1s 0 vdd_s 0 1
 .control
 alter eg0 gain = 0
 alter eg1 gain = 0
-tran 2p 389n 0 10p
+tran 2p 266n 0 10p
 write tone.raw v(emfp) v(emfn) v(port3) v(port4)
 .endc
 .end

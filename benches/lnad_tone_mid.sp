@@ -19,7 +19,7 @@ let g1 = floor(setting/2)
 let g0 = setting - 2*g1
 alter eg0 gain = $&g0
 alter eg1 gain = $&g1
-tran 2p 414n 0 10p
+tran 2p 283n 0 10p
 write tone.raw v(emfp) v(emfn) v(port3) v(port4)
 .endc
 .end
