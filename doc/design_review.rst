@@ -264,3 +264,69 @@ Review of the plan for the drawn core and the model
        9.62 and 13.38 dB on the schematic of that sweep; extracted, 9.22 dB at ss_hot (1.22 dB
        above the limit) and 12.93 dB at ff_cold (0.57 dB under the ceiling)
      - fixed
+
+Review of the plan for the differential variant (lnad)
+-------------------------------------------------------
+
+Figures come from the schematic, from ``signoff run signoff/lnad.toml`` at the four corners and
+16 mismatch samples at tt, started at 17:15 UTC on 2026-12-25 (SIGNOFF PASS), unless the row
+names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 26 16
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DV-1
+     - Sdd21 of the pair is one half's S21, 9.22 dB at ss_hot extracted; what the pair adds
+       (decoupling out of the loop, VC a virtual ground, half the bank's Ron) is at most about
+       0.5 dB, so a 10 dB floor fails at ss_hot
+     - project row (sdd21)
+     - floor 9 dB, ceiling 14 dB, stretch 10 dB
+     - rows sdd21, sdd21_ceiling and sdd21_stretch at every corner: 10.17 dB at ss_hot (1.17 dB
+       above the floor, the stretch met) and 13.77 dB at ff_cold (0.23 dB under the ceiling);
+       the load returns to VDD a side and the decoupling is out of the signal loop
+     - met on the schematic; the extracted margins wait for the drawn core (signoff/pending,
+       lnad_layout)
+   * - DV-2
+     - at ss_cold the pair was estimated at -11.5 dBm P1dB and -1.5 dBm IIP3 in the lowest
+       setting, short of -10 and 0 dBm, and a current boost big enough would need over 2 times
+       M1's current
+     - project rows (p1db_low, iip3_low)
+     - a stage-only block bench first, the mechanism chosen from it
+     - benches/blk_stage.sp at ss_cold (doc/design-notes.md, Kelvane-D: the lowest setting's
+       linearity): the stage alone reads -8.8 dBm and +1.3 dBm as a pair, the estimate having
+       taken the output side's compression for M1's; no mechanism is switched in. Rows p1db_low
+       and iip3_low at every corner: -9.32 dBm and +0.61 dBm at ss_cold, the worst corner
+     - met on the schematic, with 0.7 and 0.6 dB of margin at ss_cold; the candidate boost is
+       recorded should the drawn core need it
+   * - DV-3
+     - a mode-change run with a tone through two steps takes 14-20 CPU-minutes a corner, and
+       tones in four settings 120-145 CPU-minutes: CI passes 30 minutes
+     - CI time
+     - the mode change on a tone-free transient (steps of 100 ps or more) with one 50 ns tone
+       window 1 us after each step; stepped tones in CI in the highest and the lowest setting
+       only, the middle ones a make target
+     - one tone run and one step run timed first at tt and ss_cold: a step run took 291 s at
+       100 ps steps and 135 s at 500 ps, a func run 171 s and 117 s, the same figures; a
+       stepped tone 5.6 to 6.9 minutes beside others. The first whole ``signoff run
+       signoff/lnad.toml`` took 17.9 minutes (16:51 UTC), so the ladders were cut to 20 cycles
+       a step and func's tone to 50 ns (figures within 0.05 dB); the run above took 12.9
+       minutes, and the middle settings are ``make lnad-tones``, recorded in the README.
+       CI_TIME
+     - fixed
+   * - DV-4
+     - lna's figures give 23.8-23.9 mA for the pair, and a shared replica adds the halves'
+       mismatch, about 25 mA in the worst of 16 samples; two followers on one VBSF without the
+       pfet copy doubled run at half current and lose about 0.8 dB
+     - project rows (idd, idd_mismatch)
+     - at most 26 mA at tt in the highest setting, nominal and in all 16 samples; lna_bias's
+       pfet copy built a second time in lnad_bias, so VBSF carries both followers' reference
+     - rows idd and idd_mismatch: 22.62 mA at tt, 21.61 to 24.39 mA over the 16 samples;
+       func's gain with both followers at full current, 12.15 dB at tt
+     - met on the schematic

@@ -3,8 +3,10 @@
 Kelvane is a 2.4 GHz low-noise amplifier hard IP for the receive path of a Bluetooth radio on
 SKY130. It is an inductively degenerated cascode input stage, a current-mirror bias fed from a
 reference current, a drain LC tank centred by a two-bit MIM bank, and a source-follower buffer
-that drives the mixer (150 fF) and a 50 ohm test port. The circuit is hand-written SPICE on the
-kit's nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and res_generic_po devices. The coils are
+that drives the mixer (150 fF) and a 50 ohm test port. The blocks are hand-written SPICE on the
+kit's nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and res_generic_po devices, and their
+regular finger rows (20 to 25 identical devices each) are typed out by a short script,
+ip/rows.py, into the ip/*_rows.sp files it generates. The coils are
 lumped models with a Q of 10 at 2.4 GHz and sit outside the core. The core is drawn by one
 klayout.db script (layout/lna_core.py), and every figure below is simulated on the netlist
 extracted from that drawing.
@@ -86,6 +88,97 @@ signoff/lna.toml, kelvane.model) writes its parameters at each corner from the b
 apart, runs its two-tone bench in Icarus, and compares its S21 and intercept with the whole
 extracted circuit. The datasheet lists the parameters per corner.
 
+## Kelvane-D (lnad): the differential variant with a gain step
+
+Kelvane-D is the differential variant for an 802.11b-capable radio (band 2.401 to 2.495 GHz,
+channels 1 to 14), with a four-setting gain step for the radio's AGC. It is built beside lna
+from the same units: each half is lna's input stage (the same M1 rows, Cex, DC block and gate
+bias), lna's bias drives both halves, and lna's follower drives each output. The gain steps by
+current steering. Each half's cascode is cut into 8 unit pairs of 21 um that share M1's drain,
+one device of a pair to the tank and one to VDD, and the gain code sends 8, 4, 2 or 1 of the
+units' current to the tank. The steps are 0, -6.02, -12.04 and -18.06 dB by device ratio, and the
+on-width at M1's drain is 8 units in every setting, so M1's bias, its V_DS and the input match
+do not move. A few static gates decode G1 G0, and inverters supplied from VC put each group's
+gate line at VC or VSS. The gate lines are shared by the halves, so the signal cancels on them.
+The load is lna's 89 ohm from each side to VDD, so the common mode is loaded as hard as the
+differential one, while the fixed MIM and the bank sit across the pair, where their series pair
+halves the bank switch's resistance a side. The circuit is on the schematic only: lnad_core is
+not drawn yet (signoff/pending).
+
+```
+            coils outside the core: lna's Lg, Ls and Ld with their routes, one set a side
+ RF_INP --Lg--+  lnad_core                                  VDD --Ld--+--Ld-- VDD (centre tap)
+              |  half P: lna's input stage; cascode as        TANKP   |          | TANKN
+ RF_INN --Lg--+  8 steered unit pairs (4, 2, 1 and 1 fixed)     89 ohm to VDD a side; fixed MIM
+              |  half N: the same, on the same gate lines       and the 2-bit bank across the pair
+   SRCP/SRCN --Ls-- VSS                                         two lna followers --> RF_OUTP/RF_OUTN
+   G1 G0 --> decode: each group's tank gate at VC or VSS, its VDD gate the other way
+   IREF --> lna_bias for both halves, with a second pfet copy so VBSF feeds both followers
+```
+
+| pin | direction | function |
+|---|---|---|
+| RF_INP, RF_INN | input | RF input, 100 ohm differential (the board's balun makes it), each through its gate coil |
+| RF_OUTP, RF_OUTN | output | follower outputs: 150 fF a side to the differential mixer, and a 100 ohm differential test port through DC blocks |
+| IREF | input | reference current, 390 uA into the pin, for both halves |
+| B0, B1 | input | bank code, static CMOS levels; trimmed in the highest setting and kept |
+| G0, G1 | input | gain code, static CMOS levels from the AGC: 3 is 0 dB, 2 is -6 dB, 1 is -12 dB, 0 is -18 dB |
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+
+Its rows are the project's own, set from the 802.11b receiver requirements (IEEE 802.11, HR/DSSS
+PHY, receiver specifications: minimum input level -76 dBm at 11 Mbit/s, maximum input level
+-10 dBm), and live in signoff/lnad.toml on lna's locked corners. Figures are from the schematic,
+from `signoff run signoff/lnad.toml` started at 17:15 UTC on 2026-12-25 (the whole run, four
+corners and 16 mismatch samples at tt; SIGNOFF PASS), tabled by `make lnad-table`. The bank code
+is trimmed in the highest setting at each corner. Powers are differential, from and into 100 ohm.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | worst |
+|---|---|---|---|---|---|---|
+| bank code chosen (highest setting) | | 1 | 2 | 0 | 0 | |
+| Sdd21, highest setting, lowest in band (dB) | >= 9 (stretch 10) | 12.06 | 10.17 | 12.20 | 13.39 | 10.17 at ss_hot |
+| Sdd21, highest setting, highest in band (dB) | <= 14 | 12.17 | 10.45 | 12.52 | 13.77 | 13.77 at ff_cold |
+| Sdd21 at 2.44 GHz, settings 3, 2, 1, 0 (dB) | | 12.17, 5.95, 0.05, -5.85 | 10.39, 4.26, -1.67, -7.61 | 12.39, 6.16, 0.24, -5.67 | 13.60, 7.26, 1.38, -4.50 | |
+| largest gain step error against 6.02 dB (dB) | <= 1 | 0.20 | 0.11 | 0.21 | 0.32 | 0.32 at ff_cold |
+| Sdd11, highest in band, every setting (dB) | <= -10 | -17.7 | -15.5 | -20.2 | -18.9 | -15.5 at ss_hot |
+| NF at 2.44 GHz, highest setting, from .noise (dB) | <= 4.5 (stretch 3.5) | 2.85 | 3.65 | 2.38 | 2.16 | 3.65 at ss_hot |
+| IIP3, highest setting (dBm) | >= -7 | -0.81 | -1.28 | -2.77 | 0.09 | -2.77 at ss_cold |
+| input P1dB, highest setting (dBm) | | -10.9 | -11.0 | -12.8 | -10.7 | |
+| IIP3, lowest setting (dBm) | >= 0 | 3.19 | 2.12 | 0.61 | 3.83 | 0.61 at ss_cold |
+| input P1dB, lowest setting (dBm) | >= -10 | -6.48 | -7.85 | -9.32 | -5.32 | -9.32 at ss_cold |
+| Rollett K of Sdd, lowest 10 MHz-10 GHz, every setting | > 1 | 419 | 671 | 404 | 297 | 297 at ff_cold |
+| abs(Delta) of Sdd, highest | < 1 | 0.53 | 0.47 | 0.53 | 0.64 | 0.64 at ff_cold |
+| Rollett K of Scc, lowest 10 MHz-10 GHz, every setting | > 1 | 24.0 | 26.5 | 32.0 | 21.8 | 21.8 at ff_cold |
+| abs(Delta) of Scc, highest | < 1 | 0.49 | 0.43 | 0.49 | 0.59 | 0.59 at ff_cold |
+| whole-circuit transient gain, highest setting (dB) | >= 9 | 12.15 | 10.36 | 12.38 | 13.60 | 10.36 at ss_hot |
+| supply current, idle, highest setting (mA) | <= 26 at tt (stretch 18) | 22.62 | | | | |
+| supply current, idle, lowest setting (mA) | <= 40 at tt | 22.65 | | | | |
+| settling of M1's and the tank-side current after a code step, both ways (us) | <= 1 | 0.19 | 0.17 | 0.24 | 0.20 | 0.24 at ss_cold |
+
+Under mismatch at tt (16 fixed-seed samples) Sdd21 stays between 11.82 and 12.32 dB, |Sdc21|
+at least 34.99 dB under Sdd21 (the row asks 25 dB), the gain steps within 0.25 dB of 6.02 dB,
+and the supply current between 21.61 and 24.39 mA. The stretch noise figure (3.65 dB at ss_hot,
+one half's noise as in lna) and the stretch supply current (22.6 mA, two lna halves' bias) are
+printed as missed and gate nothing. The lowest setting's linearity comes from lna's own stage
+with no boost or switched aid: the stage-only bench showed it meets the rows, and each aid would
+have moved the lowest gain step (doc/design-notes.md). Every code change disturbs M1's bias for
+about 0.2 us while the cascode gate lines charge from VC.
+
+The middle settings' stepped tones are a make target, not a row (`make lnad-tones`, started at
+17:28 UTC on 2026-12-25, schematic):
+
+| setting | figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| 2 (-6 dB) | IIP3 (dBm) | 1.75 | 0.98 | -0.35 | 2.30 |
+| 2 (-6 dB) | input P1dB (dBm) | -7.75 | -8.72 | -10.15 | -7.00 |
+| 1 (-12 dB) | IIP3 (dBm) | 2.81 | 1.87 | 0.39 | 3.40 |
+| 1 (-12 dB) | input P1dB (dBm) | -6.75 | -8.02 | -9.48 | -5.74 |
+
+The -10 dBm maximum input is met in the lowest setting, where the AGC puts it; setting 2's P1dB is
+0.15 dB under it at ss_cold.
+
+`signoff run signoff/lnad.toml` took 12.9 minutes on eight cores (the run above).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this flow, installed on the machine
@@ -96,7 +189,10 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff/lna_core.toml` signs off the drawn core alone (DRC, LVS, extraction and its S21 row) and
 `signoff/lna.toml` holds the whole specification; both end SIGNOFF PASS. The stretch noise figure
 is printed as missed and gates nothing, and the system item in `signoff/pending` is the
-project's own.
+project's own. `signoff/lnad.toml` holds Kelvane-D's rows, which are the project's own and have
+no locked file, on lna's corners and on the schematic; it ends SIGNOFF PASS, and the parts of
+Kelvane-D not built yet (its layout, model, faults and datasheet section) stand in
+`signoff/pending`.
 
 ## Use
 
@@ -112,22 +208,29 @@ project's own.
 | `make picture` | doc/lna_core_layout.png from the GDS |
 | `make plots RUN="..."` | the datasheet's curves (doc/plots/) from the last `signoff run signoff/lna.toml`; RUN names that run (needs matplotlib) |
 | `make model-check` | the real-number model's self-checking bench in Icarus (part of `make test`) |
+| `make touchstone` | the S-parameters of the last sign-off runs, one file a corner (lna .s2p at the trimmed code, lnad .s4p a gain setting), into build/touchstone/ |
+| `make stage` | lna's input stage alone at ss_cold: compression against M1's current and switched aids (schematic) |
+| `make lnad` | Kelvane-D's benches at tt and their table (build/results_lnad_tt.md) |
+| `make lnad-table` | every Kelvane-D row at the four corners with its worst, from the last `signoff run signoff/lnad.toml` |
+| `make lnad-tones` | Kelvane-D's stepped tones in the middle gain settings at the four corners |
+| `make rows` | types out the finger rows of ip/ again from ip/rows.py |
 
-CI (`.ci/run`) installs make, Icarus Verilog where it is missing, numpy, scikit-rf, pytest and
-klayout (the Python module that draws the core), and runs `make test`. It needs signoff, ngspice,
-Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machine. `make plots` also needs
-matplotlib, which CI does not install since no test draws a plot. A whole run took 13.8
-minutes on eight cores (a clean clone, 2026-12-25).
+`make` and `make test` install the Python packages they need when one is missing (`make deps`), from
+requirements.txt: numpy, scikit-rf, pytest and klayout (the Python module that draws the core). CI
+(`.ci/run`) installs make, Icarus Verilog where it is missing and the packages of requirements.txt,
+and runs `make test`. It needs signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on
+the machine. `make plots` also needs matplotlib, which CI does not install since no test draws a
+plot. A whole run took 13.8 minutes on eight cores (a clean clone, 2026-12-25).
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written subcircuit a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_core, lna_coil, lna |
+| ip/ | one hand-written subcircuit a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_core, lna_coil (with the off-core coils and routes), lna, and Kelvane-D's lnad_input, lnad_bias, lnad_tank, lnad_buffer, lnad_core, lnad; the finger rows in *_rows.sp are generated by ip/rows.py, and say so |
 | model/ | lna_model.sv, the real-number SystemVerilog model, its two-tone bench and its self-checking bench |
 | layout/ | lna_core.py, the klayout.db script that draws the core, and lna_core_png.py, its picture |
-| benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_*, and the crossings configuration |
-| kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model bench (kelvane.model) and the datasheet plots (kelvane.plots) |
+| benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_*, the crossings configuration, and Kelvane-D's decks lnad_* on their own fixture |
+| kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model bench (kelvane.model), the datasheet plots (kelvane.plots), mixed-mode S-parameters and gain steps (kelvane.mixedmode, kelvane.lnad_sp), the step bench's settling (kelvane.step), the stage bench (kelvane.stage) and the Touchstone files (kelvane.touchstone) |
 | tests/ | pytest tests; tests/cases/ holds the decks they run, tests/faults/ the planted slips |
-| signoff/ | the sign-off configurations (lna.toml, lna_core.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (lna.toml, lna_core.toml, lnad.toml), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review table (design_review.rst) |

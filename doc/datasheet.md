@@ -89,6 +89,16 @@ and the third-order line from the fit's a3, their intercept, and the input 1 dB 
 is lowest near 0.65 GHz, below the band, where the drain tank and the gate network are both far
 from resonance.
 
+## S-parameter files
+
+`make touchstone` writes the S-parameters of the last `signoff run signoff/lna.toml` into
+build/touchstone/, one two-port file a corner (lna_CORNER.s2p, 10 MHz to 10 GHz, 50 ohm, at the
+corner's trimmed bank code, which the file's comment names), for the radio's system simulation.
+They are written from the same port runs as the sp bench's figures and are not committed. Where
+a `signoff run signoff/lnad.toml` exists the target also writes Kelvane-D's single-ended
+four-ports, lnad_CORNER_gN.s4p for each gain setting N, with the port order RF_INP, RF_INN,
+RF_OUTP, RF_OUTN in the comment.
+
 ## Real-number model
 
 model/lna_model.sv is a memoryless complex-envelope model of the LNA at its trimmed code, for

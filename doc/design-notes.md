@@ -249,3 +249,83 @@ Attempt 3 meets the stretch row in the estimate, with 0.13 dB to spare before it
 counted. It needs a new 84 um device in the bias block and 20 more sink fingers, which do not fit
 the drawn bias and follower rings as they stand, so it is not drawn here. The stretch NF stays
 missed at ss_hot (4.15 dB, extracted), and the figure is printed by every run.
+
+## Kelvane-D: the lowest setting's linearity
+
+In the lowest gain setting the tank swing is 18 dB smaller than in the highest, so the input
+stage alone sets the compression there. Its rows are an input P1dB of at least -10 dBm (the
+802.11b maximum input level) and an IIP3 of at least 0 dBm, both differential. The plan
+estimated -11.5 and -1.5 dBm at ss_cold for the pair, taking one half of lna's whole-circuit
+figures (-14.5 and -4.5 dBm) as M1's own limit. Before sizing lnad_bias we measured the input
+stage alone, with the block bench benches/blk_stage.sp (`signoff sim` of a scratch configuration
+that adds it beside lna.toml's cells, `--corner ss_cold --schematic`, 2026-12-25; `make stage`
+runs it from signoff/lna.toml). It drives lna's gate coil, lna_input and lna_source from 50 ohm
+with VB and VC from lna_bias and the cascode's drain held on the supply, and reads the drain
+current's fundamental through kelvane.tone's fit. The figures are one half; the pair takes 3 dB
+more. The switches are 40 um nfets (19 ohm on) and the shunts res_high_po behind a 2 pF MIM.
+
+| configuration | stage current | Gm | Gm change | S11 | P1dB, half | IIP3, half | P1dB, pair | IIP3, pair |
+|---|---|---|---|---|---|---|---|---|
+| lna's stage | 6.36 mA | 55.8 mS | 0 dB | -21.6 dB | -11.8 dBm | -1.7 dBm | -8.8 dBm | +1.3 dBm |
+| M1's current x1.5 | 9.43 mA | 61.8 mS | +0.88 dB | -16.5 dB | -10.4 dBm | +0.1 dBm | -7.4 dBm | +3.1 dBm |
+| M1's current x2 | 12.51 mA | 64.7 mS | +1.27 dB | -14.9 dB | -9.8 dBm | +0.3 dBm | -6.8 dBm | +3.4 dBm |
+| Cex + 0.17 pF | 6.36 mA | 46.5 mS | -1.60 dB | -15.0 dB | -10.5 dBm | -0.8 dBm | -7.5 dBm | +2.2 dBm |
+| Cex + 0.34 pF | 6.36 mA | 39.2 mS | -3.07 dB | -9.6 dB | -9.1 dBm | +0.4 dBm | -6.1 dBm | +3.4 dBm |
+| shunt at RFIN, 1000 ohm | 6.36 mA | 48.5 mS | -1.23 dB | -16.3 dB | -10.7 dBm | -0.6 dBm | -7.7 dBm | +2.4 dBm |
+| shunt at RFIN, 500 ohm | 6.36 mA | 43.2 mS | -2.24 dB | -12.7 dB | -9.8 dBm | +0.4 dBm | -6.8 dBm | +3.4 dBm |
+| shunt at RFIN, 300 ohm | 6.36 mA | 37.8 mS | -3.38 dB | -10.1 dB | -8.8 dBm | +1.5 dBm | -5.8 dBm | +4.5 dBm |
+| shunt G to SRC, 1000 ohm | 6.36 mA | 51.3 mS | -0.73 dB | -16.9 dB | -11.2 dBm | -1.2 dBm | -8.2 dBm | +1.8 dBm |
+| shunt G to SRC, 500 ohm | 6.36 mA | 47.6 mS | -1.38 dB | -14.0 dB | -10.7 dBm | -0.7 dBm | -7.7 dBm | +2.3 dBm |
+| shunt G to SRC, 300 ohm | 6.36 mA | 43.5 mS | -2.18 dB | -11.6 dB | -10.1 dBm | 0.0 dBm | -7.0 dBm | +3.0 dBm |
+| x1.5 and Cex + 0.17 pF | 9.43 mA | 52.3 mS | -0.56 dB | -16.7 dB | -9.3 dBm | +0.8 dBm | -6.2 dBm | +3.9 dBm |
+| x1.5 and G to SRC 1000 ohm | 9.43 mA | 57.1 mS | +0.19 dB | -14.2 dB | -9.9 dBm | +0.7 dBm | -6.8 dBm | +3.7 dBm |
+| x2 and Cex + 0.17 pF | 12.51 mA | 55.3 mS | -0.09 dB | -17.3 dB | -8.8 dBm | +1.0 dBm | -5.8 dBm | +4.1 dBm |
+| x2 and RFIN 1000 ohm | 12.51 mA | 56.2 mS | +0.05 dB | -13.6 dB | -8.7 dBm | +1.6 dBm | -5.7 dBm | +4.6 dBm |
+| x2 and G to SRC 500 ohm | 12.51 mA | 56.0 mS | +0.02 dB | -11.8 dB | -8.9 dBm | +1.3 dBm | -5.9 dBm | +4.3 dBm |
+
+- **The estimate took the output side's compression for M1's.** lna's own tone bench at ss_cold
+  (schematic) reads -14.74 and -4.74 dBm, 2.9 to 3.0 dB under the stage alone: at full gain the
+  cascode, the tank and the follower compress first, which is also why a 1.3 times reference
+  moved lna's P1dB only 0.5 dB. The stage alone already meets both rows as a pair.
+- **Every mechanism moves the lowest gain step.** A switched element is on in the lowest
+  setting only, so its Gm change adds to the 1-to-0 step, which must stay within 1 dB of
+  6.02 dB. Current alone (+0.9 and +1.3 dB) and the Cex or RFIN shunts alone (-1.2 to -3.4 dB)
+  spend more than the step allows; the 0.34 pF Cex also loses the match.
+- **Choice: none.** lnad keeps lna's stage in every setting, with no boost and no switched aid,
+  so the lowest step stays a device ratio and the lowest setting draws no more current. The
+  whole circuit then reads -9.32 dBm P1dB and +0.61 dBm IIP3 in the lowest setting at ss_cold,
+  the worst corner (`signoff run signoff/lnad.toml`, 17:15 UTC, 2026-12-25, schematic), less
+  than the stage alone since the off steering units and the tank still load M1's drain. The
+  margins are 0.7 and 0.6 dB. Should the drawn core lose them, the candidate is 1.5 times M1's
+  current with 0.17 pF more Cex in the lowest setting (3.8 and 3.9 dB more margin for the
+  stage alone, 3.3 mA more, the step moved 0.56 dB), with VBSF kept off the boosted branch.
+
+## Kelvane-D: circuit and benches
+
+The figures here are schematic, from `signoff sim signoff/lnad.toml BENCH` runs on 2026-12-25
+(scratch copies of the decks where the entry says so).
+
+- **Every code change pulls VC down.** The gate lines of the steering are switched between VC
+  and VSS, and the lines switched up (each with its 0.5 pF bypass and the units' gates) take
+  their charge from VC's 3.2 pF. At tt (a scratch copy of the step deck in plain ngspice) M1's
+  current dips from 12.8 mA to 4.5 mA for about 10 ns at each step and overshoots to 13.5 mA
+  before it settles within 2 % in 0.19 us (0.17 to 0.24 us over the corners, against the 1 us
+  row). We kept it, since the AGC steps during the preamble, and recorded it here: a larger VC
+  bypass or smaller line bypasses would shorten the dip.
+- **The step bench's last window fell outside the transient.** With the transient ending at
+  exactly 4 us, the final window [3.9, 4.0] us lay a rounding error past the last time point,
+  and the post refused it. Fix: the transient runs to 4.01 us.
+- **The step and func benches spent most of their time idle.** At 100 ps steps while idle a func
+  run took 171 s and a step run 291 s at tt (scratch copies in plain ngspice, one thread). At up
+  to 500 ps the same func deck gave the same idle currents and gain to six digits (22.622 and
+  22.649 mA, 12.1535 dB) in 117 s, and the step run took 135 s. The truncation tolerance still
+  holds the steps near 9 ps through the tone.
+- **lnad's share of CI came to 17.9 minutes.** The whole `signoff run signoff/lnad.toml` on 8
+  cores took 17.9 minutes (16:51 UTC, 2026-12-25), against a share of 15: the eight stepped
+  tones took 3600 s of CPU, the twenty func runs 2480 s, the four step runs 860 s and the twenty
+  sp runs 350 s. Three quarters of a func run's time steps fell in its 80 ns tone. Fix: the
+  stepped tones take 20 cycles a step (8 to settle, 12 read) instead of 30, and func's tone
+  lasts 50 ns (a 35 ns window, 85 cycles). At ss_cold the intercepts and compression points
+  moved by at most 0.05 dB (-2.773 against -2.797 dBm and -12.78 against -12.83 dBm in the
+  highest setting, +0.609 against +0.616 dBm and -9.317 against -9.313 dBm in the lowest), and
+  func's gain at tt by 0.001 dB.
