@@ -57,13 +57,15 @@ XGC X D TC DC VDD VSS lnad_steer_group1
 XGD X D VC VSS VDD VSS lnad_steer_group1
 .ends lnad_half
 
-* CASCODE GATE DRIVER: VC when EN is high, VSS when low; an inverter on VC, so
-* it passes the bias and never the supply
+* CASCODE GATE DRIVER: VC when ENB is low, VSS when high; an inverter supplied from
+* VC, so it passes the bias and never the supply. 2 um of pfet charges a line (0.5 pF
+* and up to 8 unit gates) in a few ns, far inside the 1 us the mode change is given.
 .subckt lnad_gate_driver ENB OUT VC VSS
 XP OUT ENB VC VC sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends lnad_gate_driver
 
+* DECODE INVERTER: minimum logic; it drives only the gate drivers
 .subckt lnad_inv A Y VDD VSS
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -101,9 +101,9 @@ on-width at M1's drain is 8 units in every setting, so M1's bias, its V_DS and t
 do not move. A few static gates decode G1 G0, and inverters supplied from VC put each group's
 gate line at VC or VSS. The gate lines are shared by the halves, so the signal cancels on them.
 The load is lna's 89 ohm from each side to VDD, so the common mode is loaded as hard as the
-differential one, while the fixed MIM and the bank sit across the pair, where their series pair
-halves the bank switch's resistance a side. The circuit is on the schematic only: lnad_core is
-not drawn yet (signoff/pending).
+differential one. The fixed MIM sits across the pair, and each bank bit is a MIM from each side
+to a plate with the switch between the plates, so the switch's resistance counts half a side.
+The circuit is on the schematic only: lnad_core is not drawn yet (signoff/pending).
 
 ```
             coils outside the core: lna's Lg, Ls and Ld with their routes, one set a side
@@ -177,7 +177,8 @@ The middle settings' stepped tones are a make target, not a row (`make lnad-tone
 The -10 dBm maximum input is met in the lowest setting, where the AGC puts it; setting 2's P1dB is
 0.15 dB under it at ss_cold.
 
-`signoff run signoff/lnad.toml` took 12.9 minutes on eight cores (the run above).
+`signoff run signoff/lnad.toml` took 12.9 minutes on eight cores (the run above), and its rows
+676 s inside `.ci/run`.
 
 ## Sign-off
 
@@ -220,7 +221,9 @@ requirements.txt: numpy, scikit-rf, pytest and klayout (the Python module that d
 (`.ci/run`) installs make, Icarus Verilog where it is missing and the packages of requirements.txt,
 and runs `make test`. It needs signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on
 the machine. `make plots` also needs matplotlib, which CI does not install since no test draws a
-plot. A whole run took 13.8 minutes on eight cores (a clean clone, 2026-12-25).
+plot. A whole run took 26.0 minutes on eight cores (a clean clone with an empty HOME, 2026-12-25):
+lna's rows 641 s and its faults 193 s, lna_core's checks under a minute, and Kelvane-D's rows
+676 s.
 
 ## Layout of the repository
 
