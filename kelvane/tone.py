@@ -2,7 +2,7 @@ import argparse
 
 import numpy
 
-from kelvane import post, waveform
+from kelvane import lnad_func, post, waveform
 
 RESISTANCE = 50.0
 # a differential source: two 50 ohm sides in series
@@ -152,9 +152,8 @@ def compute(arguments):
         # lnad: EMF and output across each pair, into 100 ohm
         plot = post.load(post.run_folder(), "tone.raw", "time", "v(emfp)", "v(emfn)",
                          "v(port3)", "v(port4)")
-        result = fit_waveform(plot.vector("time"),
-                              plot.vector("v(emfp)") - plot.vector("v(emfn)"),
-                              plot.vector("v(port3)") - plot.vector("v(port4)"), *ladder,
+        emf, output = lnad_func.differential(plot)
+        result = fit_waveform(plot.vector("time"), emf, output, *ladder,
                               resistance=DIFFERENTIAL_RESISTANCE)
     else:
         plot = post.load(post.run_folder(), "tone.raw", "time", "v(emf)", "v(port2)")
