@@ -49,7 +49,7 @@ table:
 # LAYOUT: the drawn core, from its klayout.db script
 gds: build/gds/lna_core.gds
 
-build/gds/lna_core.gds: layout/lna_core.py
+build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/lna_core.py $@
 
