@@ -15,7 +15,7 @@ CROSSINGS = ss_cold_high_supply ff_hot_low_supply_low_passives ff_hot_low_supply
 	ss_hot_high_passives ss_cold_low_passives ff_cold_low_passives tt_low_passives tt_high_passives \
 	ff_cold_low_supply
 
-.PHONY: all deps rows gds picture plots typical results table test pytest model-check signoff pending blocks \
+.PHONY: all deps rows gds lef picture plots typical results table test pytest model-check signoff pending blocks \
 	twotone crossings clean
 
 all: results
@@ -53,6 +53,18 @@ build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/lna_core.py $@
 
+# LEF ABSTRACTS of the drawn cores, by Magic from the GDS
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORES = lna_core
+lef: $(CORES:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds
+	mkdir -p build/lef
+	rm -f $@
+	printf 'gds readonly true\ngds read %s\nload %s\nlef write %s -hide\nquit -noprompt\n' $< $* $@ | \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/$*.log 2>&1
+	test -s $@ || { echo "no LEF written for $*; see build/lef/$*.log" >&2; exit 1; }
+
 # LAYOUT PICTURE for the datasheet
 picture: gds
 	$(KLAYOUT_PYTHON) layout/lna_core_png.py build/gds/lna_core.gds doc/lna_core_layout.png
@@ -63,7 +75,7 @@ plots:
 	$(PYTHON) -m kelvane.plots --runs build/signoff/lna/spec --out doc/plots --run "$(RUN)"
 
 # CI
-test: deps pytest model-check gds signoff pending
+test: deps pytest model-check gds lef signoff pending
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
