@@ -32,7 +32,7 @@ def steps(centre_db):
 
 def band_figures(nets, centre=CENTRE):
     # nets: the band sweep of each setting, lowest gain first
-    sdd21_db, sdd11_db, rejection_db, centre_db = [], [], [], []
+    sdd21_db, sdd11_db, rejection_db, centre_db, centre_rejection_db = [], [], [], [], []
     for setting, net in enumerate(nets):
         block = band_blocks(net, setting)
         gain_db = decibels(block["dd"][:, 1, 0])
@@ -40,6 +40,7 @@ def band_figures(nets, centre=CENTRE):
         sdd11_db.append(decibels(block["dd"][:, 0, 0]))
         rejection_db.append(gain_db - decibels(block["dc"][:, 1, 0], FLOOR))
         centre_db.append(float(numpy.interp(centre, net.f, gain_db)))
+        centre_rejection_db.append(float(numpy.interp(centre, net.f, rejection_db[-1])))
     step = steps(centre_db)
     top = sdd21_db[-1]
     return [
@@ -51,6 +52,7 @@ def band_figures(nets, centre=CENTRE):
         ("step_max_db", float(step.max())),
         ("sdd11_max_db", float(numpy.concatenate(sdd11_db).max())),
         ("mode_rejection_db", float(numpy.concatenate(rejection_db).min())),
+        ("mode_rejection_centre_db", min(centre_rejection_db)),
     ]
 
 

@@ -10,7 +10,7 @@ CENTRE = 2.44e9
 SIX = 20 * numpy.log10(2)
 NAMES = ["sdd21_min_db", "sdd21_max_db", "sdd21_g0_db", "sdd21_g1_db", "sdd21_g2_db",
          "sdd21_g3_db", "step_err_db", "step_min_db", "step_max_db", "sdd11_max_db",
-         "mode_rejection_db", "k_dd_min", "delta_dd_max", "k_cc_min", "delta_cc_max"]
+         "mode_rejection_db", "mode_rejection_centre_db", "k_dd_min", "delta_dd_max", "k_cc_min", "delta_cc_max"]
 
 
 def db(values):
@@ -48,7 +48,7 @@ def expected(s11=0.2, s12=0.1, s21a=-3, s21b=-3, s22=0.3, cross=0, steps=(SIX,) 
         values[f"k_{mode}_min"] = min(k.min() for k, _ in found)
         values[f"delta_{mode}_max"] = max(delta.max() for _, delta in found)
     if half:
-        values["mode_rejection_db"] = db(mean / half)
+        values["mode_rejection_db"] = values["mode_rejection_centre_db"] = db(mean / half)
     return values
 
 
@@ -67,8 +67,8 @@ def test_balanced_pair_is_its_half(balanced):
     values = figures(post("kelvane.lnad_sp", balanced))
     check(values, expected())
     # Sdc21 reads at its floor, 1e-15 or -300 dB
-    assert values["mode_rejection_db"] == pytest.approx(expected()["sdd21_g0_db"] + 300,
-                                                        abs=0.2)
+    for name in ("mode_rejection_db", "mode_rejection_centre_db"):
+        assert values[name] == pytest.approx(expected()["sdd21_g0_db"] + 300, abs=0.2)
     block = mixedmode.blocks(mixedmode.load(balanced, "lnad_band_g3"))
     assert numpy.allclose(block["dd"][:, 1, 0], forward(BAND, -3, 8), rtol=1e-9)
     assert numpy.allclose(block["dd"][:, 0, 0], 0.2)
@@ -92,6 +92,21 @@ def test_unbalanced_pair(tmp_path):
     assert numpy.allclose(block["dc"][:, 1, 0], forward(BAND, -0.3, 2), rtol=1e-9)
     assert numpy.allclose(block["dd"][:, 0, 0], 0.15)
     assert numpy.allclose(block["cc"][:, 0, 0], 0.25)
+
+
+def test_mode_rejection_at_the_centre(tmp_path):
+    # half b's pole 10 % above half a's: Sdc21 grows with frequency, so the rejection
+    # at 2.44 GHz lies above its band minimum, at the upper edge
+    values = figures(post("kelvane.lnad_sp", simulate(
+        deck("pair_sp.sp", fcb=2.684e9), tmp_path)))
+
+    def rejection(frequency):
+        a, b = forward(frequency, -3, 1), forward(frequency, -3, 1, pole=2.684e9)
+        return db((a + b) / (a - b))
+
+    assert values["mode_rejection_centre_db"] == pytest.approx(rejection(CENTRE), abs=2e-3)
+    assert values["mode_rejection_db"] == pytest.approx(rejection(BAND[-1]), abs=2e-3)
+    assert values["mode_rejection_db"] < values["mode_rejection_centre_db"] - 0.1
 
 
 @pytest.mark.parametrize("steps", [(6.02, 6.5, 5.2), (5.2, 6.5, 6.02)])

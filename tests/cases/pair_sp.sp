@@ -3,8 +3,10 @@
 * port4 (RF_OUTN); each port is a matched 50 ohm Thevenin source of twice its outgoing
 * wave b, and the incident wave is a = V - Vs/2. S21 of each half has one pole at fc
 * and is scaled by the gain setting: steps step1, step2, step3 in dB over setting 0.
-* cross couples the two inputs' reflections, so Sdd11 = s11 - cross, Scc11 = s11 + cross
+* cross couples the two inputs' reflections, so Sdd11 = s11 - cross, Scc11 = s11 + cross;
+* half b's pole may sit at fcb apart from half a's
 .param s11=0.2 s12=0.1 s21a=-3 s21b=-3 s22=0.3 cross=0 fc=2.44e9
+.param fcb={fc}
 .param step1={20*log10(2)} step2={20*log10(2)} step3={20*log10(2)}
 .param level1={pwr(10, step1/20)} level2={pwr(10, (step1 + step2)/20)}
 .param level3={pwr(10, (step1 + step2 + step3)/20)}
@@ -29,7 +31,7 @@ bwave4 wave4 0 v = v(port4) - v(inner4)/2
 rpolea wave1 polea 1k
 cpolea polea 0 {1/(2*3.141592653589793*1k*fc)}
 rpoleb wave2 poleb 1k
-cpoleb poleb 0 {1/(2*3.141592653589793*1k*fc)}
+cpoleb poleb 0 {1/(2*3.141592653589793*1k*fcb)}
 bout1 inner1 0 v = 2*(s11*v(wave1) + cross*v(wave2) + s12*v(wave3))
 bout2 inner2 0 v = 2*(s11*v(wave2) + cross*v(wave1) + s12*v(wave4))
 bout3 inner3 0 v = 2*(s21a*v(level)*v(polea) + s22*v(wave3))
