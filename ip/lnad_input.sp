@@ -58,11 +58,14 @@ XGD X D VC VSS VDD VSS lnad_steer_group1
 .ends lnad_half
 
 * CASCODE GATE DRIVER: VC when ENB is low, VSS when high; an inverter supplied from
-* VC, so it passes the bias and never the supply. 2 um of pfet charges a line (0.5 pF
-* and up to 8 unit gates) in a few ns, far inside the 1 us the mode change is given.
+* VC, so it passes the bias and never the supply. Make before break (DL-1): the 2 um
+* pfet raises a line to 90 % in 14 ns at tt (31 ns at ss_cold), while the pull-down,
+* 0.42 um by 16 um (about 100 kohm), holds the line it releases above 90 % for 28 to
+* 41 ns and halves it in 110 to 170 ns, so the units that take M1's current are on
+* before those that gave it turn off, and M1's drain stays up.
 .subckt lnad_gate_driver ENB OUT VC VSS
 XP OUT ENB VC VC sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends lnad_gate_driver
 
 * DECODE INVERTER: minimum logic; it drives only the gate drivers
@@ -99,8 +102,10 @@ XDDB ENB DB VC VSS lnad_gate_driver
 XDTC ENCB TC VC VSS lnad_gate_driver
 XDDC ENC DC VC VSS lnad_gate_driver
 
-* GATE LINE BYPASS: 0.5 pF each for the common mode; the differential signal
-* cancels on the shared lines
+* GATE LINE BYPASS: 0.5 pF each. The differential signal cancels on the shared lines;
+* the common mode's Rollett K needs none (6.7 at ff_cold without), but without them
+* the lowest setting's IIP3 and P1dB at ss_cold lose 0.21 and 0.15 dB of their 0.6
+* and 0.7 dB margins. Their charge now comes from VDD through VC's copies.
 XCTA TA VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XCDA DA VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5
 XCTB TB VSS sky130_fd_pr__cap_mim_m3_1 W=15.5 L=15.5

@@ -10,14 +10,18 @@ def differential(plot):
             plot.vector("v(port3)") - plot.vector("v(port4)"))
 
 
+def supply(plot):
+    # ngspice's source current flows into its + node, so the supply delivers -i(vdd)
+    return -plot.vector("i(vdd)")
+
+
 def compute(arguments):
     plot = post.load(post.run_folder(), "func.raw", "time", "v(emfp)", "v(emfn)", "v(port3)",
                      "v(port4)", "i(vdd)")
     time = plot.vector("time")
-    # ngspice's source current flows into its + node, so the supply delivers -i(vdd)
-    supply = -plot.vector("i(vdd)")
-    idd_low = func.mean_current(time, supply, *arguments.idle_low)
-    idd_high = func.mean_current(time, supply, *arguments.idle_high)
+    current = supply(plot)
+    idd_low = func.mean_current(time, current, *arguments.idle_low)
+    idd_high = func.mean_current(time, current, *arguments.idle_high)
     emf, output = differential(plot)
     gain = func.transducer_gain_db(time, emf, output, arguments.f0, *arguments.tone)
     return [("idd_low_ma", float(idd_low * 1e3)), ("idd_high_ma", float(idd_high * 1e3)),

@@ -12,13 +12,18 @@ LENGTH = 1e-6
 FINAL = 4e-6
 BIN = 0.25e-6
 TOLERANCE = 0.02
+# the code steps 1 to 2 and 2 to 1 after the second step's hold
+MIDDLE = (70e-6, 80e-6)
+MIDDLE_HOLD = 8e-6
 NAMES = ["settle_down_us", "settle_up_us", "im1_high_ma", "im1_low_ma", "itank_high_ma",
-         "itank_low_ma", "gain_low_db", "gain_high_db", "step_gain_db"]
+         "itank_low_ma", "gain_low_db", "gain_high_db", "step_gain_db", "dip_3to0", "dip_0to3",
+         "dip_1to2", "dip_2to1", "dip_min"]
+CHANGES = dict(zip(("3to0", "0to3", "1to2", "2to1"), (*STEPS, *MIDDLE)))
 
 
 def grid():
     # 10 ns apart, and 64 points a cycle of f0 in each tone window
-    coarse = numpy.arange(0, STEPS[1] + HOLD + 1e-6, 10e-9)
+    coarse = numpy.arange(0, MIDDLE[1] + MIDDLE_HOLD + 1e-6, 10e-9)
     fine = [start + DELAY + numpy.arange(round(LENGTH * F0 * 64) + 1) / (64 * F0)
             for start in STEPS]
     return numpy.unique(numpy.round(numpy.concatenate([coarse, *fine]), 15))
@@ -47,13 +52,22 @@ def current(time, high, low, tau_down, tau_up):
     return values
 
 
-def bench(folder, tau=(2e-6, 2e-6, 1e-6, 1e-6), ride=1e-3, gains=(1.0, 8.0), drop=None):
+def notch(time, at, depth, width=40e-9):
+    # a triangle down by depth with its tip on a grid point at time at, width long at its
+    # foot: narrower than a bin, so only the unbinned waveform holds its depth
+    return -depth * numpy.clip(1 - numpy.abs(time - at) / (width / 2), 0, None)
+
+
+def bench(folder, tau=(2e-6, 2e-6, 1e-6, 1e-6), ride=1e-3, gains=(1.0, 8.0), drop=None,
+          im1=(6e-3, 1.5e-3), notches=()):
+    # notches: (time, depth) pairs taken out of im1
     time = grid()
     tone = numpy.sin(2 * numpy.pi * F0 * time + 0.3) * tone_on(time)
     gain = numpy.where(time < STEPS[1], gains[0], gains[1])
     emf = 10e-3 * tone
+    dips = sum((notch(time, at, depth) for at, depth in notches), numpy.zeros(len(time)))
     vectors = {"time": time,
-               "im1": current(time, 6e-3, 1.5e-3, tau[0], tau[1]) + lift(time, ride),
+               "im1": current(time, *im1, tau[0], tau[1]) + lift(time, ride) + dips,
                "itank": current(time, 6.4e-3, 1.6e-3, tau[2], tau[3]) + lift(time, ride),
                "v(emfp)": 0.2 + emf / 2, "v(emfn)": 0.2 - emf / 2,
                "v(port3)": 0.9 + gain * emf / 2, "v(port4)": 0.9 - gain * emf / 2}
@@ -63,8 +77,16 @@ def bench(folder, tau=(2e-6, 2e-6, 1e-6, 1e-6), ride=1e-3, gains=(1.0, 8.0), dro
 
 
 def arguments(tolerance=TOLERANCE):
-    return ["--f0", F0, "--steps", *STEPS, "--hold", HOLD, "--tone-delay", DELAY,
-            "--tone-length", LENGTH, "--final", FINAL, "--bin", BIN, "--tolerance", tolerance]
+    return ["--f0", F0, "--steps", *STEPS, "--hold", HOLD, "--middle", *MIDDLE,
+            "--middle-hold", MIDDLE_HOLD, "--tone-delay", DELAY, "--tone-length", LENGTH,
+            "--final", FINAL, "--bin", BIN, "--tolerance", tolerance]
+
+
+def flat_bench(folder, depths, after=50e-9):
+    # M1's current does not move with the code, as in the circuit: 6 mA throughout with
+    # one notch a change, after the change by after
+    notches = [(CHANGES[code] + after, depth) for code, depth in depths.items()]
+    return bench(folder, im1=(6e-3, 6e-3), ride=0, notches=notches)
 
 
 def settles(tau, change, final, tolerance=TOLERANCE):
@@ -89,6 +111,56 @@ def test_known_exponentials_both_ways(tmp_path):
     assert values["gain_low_db"] == pytest.approx(20 * numpy.log10(2), abs=0.01)
     assert values["gain_high_db"] == pytest.approx(20 * numpy.log10(16), abs=0.01)
     assert values["step_gain_db"] == pytest.approx(20 * numpy.log10(8), abs=0.01)
+    # no notch: im1 falls to its final and never under it; rising from 1.5 to 6 mA it
+    # starts at a quarter of its final; flat through the middle changes
+    assert values["dip_3to0"] == pytest.approx(1, abs=1e-3)
+    assert values["dip_0to3"] == pytest.approx(0.25, abs=1e-3)
+    assert values["dip_1to2"] == pytest.approx(1, abs=1e-3)
+    assert values["dip_2to1"] == pytest.approx(1, abs=1e-3)
+    assert values["dip_min"] == values["dip_0to3"]
+
+
+def test_known_dips(tmp_path):
+    # 6 mA less 1.2, 0.6, 3.0 and 1.8 mA at the notches' tips
+    depths = {"3to0": 1.2e-3, "0to3": 0.6e-3, "1to2": 3.0e-3, "2to1": 1.8e-3}
+    values = figures(post("kelvane.step", flat_bench(tmp_path, depths), *arguments()))
+    assert list(values) == NAMES
+    for code, depth in depths.items():
+        assert values[f"dip_{code}"] == pytest.approx(1 - depth / 6e-3, abs=1e-4)
+    assert values["dip_min"] == pytest.approx(0.5, abs=1e-4)
+
+
+@pytest.mark.parametrize("depths, lowest", [
+    ({"3to0": 0.6e-3, "0to3": 0.6e-3, "1to2": 1.8e-3, "2to1": 3.0e-3}, "2to1"),
+    ({"3to0": 0.6e-3, "0to3": 0.6e-3, "1to2": 3.0e-3, "2to1": 1.8e-3}, "1to2"),
+    ({"3to0": 2.4e-3, "0to3": 1.2e-3, "1to2": 0.6e-3, "2to1": 0.6e-3}, "3to0"),
+    ({"3to0": 1.2e-3, "0to3": 2.4e-3, "1to2": 0.6e-3, "2to1": 0.6e-3}, "0to3"),
+])
+def test_lowest_dip_is_picked_in_either_order(tmp_path, depths, lowest):
+    values = figures(post("kelvane.step", flat_bench(tmp_path, depths), *arguments()))
+    assert values["dip_min"] == pytest.approx(1 - depths[lowest] / 6e-3, abs=1e-4)
+    assert values["dip_min"] == values[f"dip_{lowest}"]
+    assert all(values[f"dip_{code}"] > values["dip_min"] for code in CHANGES if code != lowest)
+
+
+def test_dip_reads_each_change_against_its_own_final():
+    # the same 1.5 mA notch reads 0.75 under a 6 mA final and 0.5 under 3 mA
+    time = grid()
+    for final in (6e-3, 3e-3):
+        values = numpy.full(len(time), final) + notch(time, MIDDLE[0] + 1e-6, 1.5e-3)
+        assert step.dip(time, values, MIDDLE[0], MIDDLE_HOLD, final) == pytest.approx(
+            1 - 1.5e-3 / final, abs=1e-6)
+
+
+def test_notch_in_a_tone_window_is_not_the_change(tmp_path):
+    # a notch inside the 3-to-0 tone window is left out, one before it counts
+    folder = bench(tmp_path, im1=(6e-3, 6e-3), ride=0,
+                   notches=[(STEPS[0] + DELAY + LENGTH / 2, 3e-3)])
+    assert figures(post("kelvane.step", folder, *arguments()))["dip_3to0"] == pytest.approx(
+        1, abs=1e-4)
+    folder = bench(tmp_path, im1=(6e-3, 6e-3), ride=0, notches=[(STEPS[0] + DELAY / 2, 3e-3)])
+    assert figures(post("kelvane.step", folder, *arguments()))["dip_3to0"] == pytest.approx(
+        0.5, abs=1e-4)
 
 
 def test_slower_tank_sets_the_time(tmp_path):
@@ -146,6 +218,61 @@ def test_missing_vector_fails(tmp_path):
     result = post("kelvane.step", bench(tmp_path, drop="itank"), *arguments())
     assert failed(result)
     assert "itank" in result.stderr
+    result = post("kelvane.step", bench(tmp_path, drop="im1"), *arguments())
+    assert failed(result)
+    assert "im1" in result.stderr
+
+
+def test_missing_raw_fails(tmp_path):
+    result = post("kelvane.step", tmp_path, *arguments())
+    assert failed(result)
+    assert "step.raw" in result.stderr
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = bench(tmp_path) / "step.raw"
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) - 13])
+    assert failed(post("kelvane.step", tmp_path, *arguments()))
+    path.write_bytes(data.replace(b"No. Points", b"No. Pointz"))
+    assert failed(post("kelvane.step", tmp_path, *arguments()))
+
+
+def test_current_that_is_not_finite_fails(tmp_path):
+    folder = bench(tmp_path, notches=[(MIDDLE[1] + 1e-6, numpy.nan)])
+    result = post("kelvane.step", folder, *arguments())
+    assert failed(result)
+    assert "finite" in result.stderr
+
+
+def test_transient_that_ends_inside_the_last_hold_fails(tmp_path):
+    changed = arguments()
+    changed[changed.index("--middle-hold") + 1] = 10e-6
+    changed[changed.index("--middle") + 2] = 82e-6
+    result = post("kelvane.step", bench(tmp_path), *changed)
+    assert failed(result)
+    assert "outside the transient" in result.stderr
+
+
+def test_bad_middle_timing_fails(tmp_path):
+    folder = bench(tmp_path)
+    # the first middle change inside the second step's hold
+    changed = arguments()
+    changed[changed.index("--middle") + 1] = 60e-6
+    assert failed(post("kelvane.step", folder, *changed))
+    # the middle changes closer than their hold
+    changed = arguments()
+    changed[changed.index("--middle-hold") + 1] = 12e-6
+    assert failed(post("kelvane.step", folder, *changed))
+    # a final window longer than the middle hold
+    changed = arguments()
+    changed[changed.index("--middle-hold") + 1] = 3e-6
+    assert failed(post("kelvane.step", folder, *changed))
+    # the middle changes not given
+    changed = arguments()
+    index = changed.index("--middle")
+    del changed[index:index + 3]
+    assert post("kelvane.step", folder, *changed).returncode != 0
 
 
 def test_bad_timing_fails(tmp_path):
