@@ -47,15 +47,19 @@ table:
 	cat build/results.md
 
 # LAYOUT: the drawn core, from its klayout.db script
-gds: build/gds/lna_core.gds
+gds: build/gds/lna_core.gds build/gds/lnad_core.gds
 
 build/gds/lna_core.gds: layout/lna_core.py layout/draw.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/lna_core.py $@
 
+build/gds/lnad_core.gds: $(wildcard layout/lnad_*.py) layout/lna_core.py layout/draw.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/lnad_core.py $@
+
 # LEF ABSTRACTS of the drawn cores, by Magic from the GDS
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORES = lna_core
+CORES = lna_core lnad_core
 lef: $(CORES:%=build/lef/%.lef)
 
 build/lef/%.lef: build/gds/%.gds
@@ -65,9 +69,10 @@ build/lef/%.lef: build/gds/%.gds
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/lef/$*.log 2>&1
 	test -s $@ || { echo "no LEF written for $*; see build/lef/$*.log" >&2; exit 1; }
 
-# LAYOUT PICTURE for the datasheet
+# LAYOUT PICTURES for the datasheet and the README
 picture: gds
-	$(KLAYOUT_PYTHON) layout/lna_core_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+	$(KLAYOUT_PYTHON) layout/core_png.py build/gds/lna_core.gds doc/lna_core_layout.png
+	$(KLAYOUT_PYTHON) layout/core_png.py build/gds/lnad_core.gds doc/lnad_core_layout.png
 
 # DATASHEET PLOTS from the last signoff run; RUN names that run (command and date)
 RUN ?= signoff run $(CONFIG), read on $(DATE)

@@ -12,4 +12,7 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1300)
+# the picture takes the core's own proportions, 1300 pixels on its long side
+box = view.cellview(0).cell.dbbox()
+scale = 1300 / max(box.width(), box.height())
+view.save_image(png, round(box.width() * scale), round(box.height() * scale))

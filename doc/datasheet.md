@@ -210,7 +210,7 @@ smallest 5.2 to 5.5 %.
 
 ![lna_core](lna_core_layout.png)
 
-The picture is made by layout/lna_core_png.py from the GDS that layout/lna_core.py writes
+The picture is made by layout/core_png.py from the GDS that layout/lna_core.py writes
 (`make picture`). The decoupling MIMs fill the upper two thirds. Below them, from the left, are
 the DC block, the M1 and M2 column with the bias replica under M1, the bias block and its bypass
 MIMs, and above those the tank's fixed MIMs, the bank, its switches and the follower.
