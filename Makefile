@@ -157,6 +157,17 @@ lnad-tones: deps
 	  $(SIGNOFF) sim $(LNAD_CONFIG) tone_mid --corner $$corner --samples 0 --at setting=1,2 --out build/lnad_tones/$$corner || exit 1; \
 	done
 
+# LNAD MODE CHANGE: M1's current through the 3-to-0 and 0-to-3 changes, two step.raw files
+# of the step bench, BEFORE and AFTER a change to the circuit; RUN names both runs
+# (command, circuits, date), so lna's default RUN is refused
+.PHONY: lnad-mode-plot
+lnad-mode-plot:
+	@test -n "$(BEFORE)" && test -n "$(AFTER)" && test "$(origin RUN)" != file || { \
+	  echo 'lnad-mode-plot: give BEFORE=step.raw AFTER=step.raw RUN="command, circuits and date of both runs"' >&2; \
+	  exit 1; }
+	$(PYTHON) -m kelvane.plots mode-change --before "$(BEFORE)" --after "$(AFTER)" \
+	  --out doc/plots/lnad_mode_change.png --run "$(RUN)"
+
 # STAGE: lna's input stage alone at ss_cold, its compression against current and switched aids
 stage: deps
 	$(SIGNOFF) sim $(CONFIG) blk_stage --schematic --corner ss_cold --samples 0 --out build/stage
