@@ -3,7 +3,7 @@ Design review table
 
 The plan was reviewed twice by reading, before any simulation. The first circuit was then reviewed
 at the four corners by reading, with independent decks at tt, and the plan for the drawn core and
-the model by reading. The tables give each finding with its failing case in short, its severity,
+the model, the differential variant and its drawing by reading. The tables give each finding with its failing case in short, its severity,
 the fix, and the test or run that now covers it. Figures come from the core extracted from its
 drawing, from ``signoff run signoff/lna.toml`` at the four corners on 2026-12-25, unless the row
 names another run.
@@ -291,8 +291,8 @@ names another run.
      - rows sdd21, sdd21_ceiling and sdd21_stretch at every corner: 10.17 dB at ss_hot (1.17 dB
        above the floor, the stretch met) and 13.77 dB at ff_cold (0.23 dB under the ceiling);
        the load returns to VDD a side and the decoupling is out of the signal loop
-     - met on the schematic; the extracted margins wait for the drawn core (signoff/pending,
-       lnad_layout)
+     - met on the schematic; extracted (review of the drawing, below): 9.43 dB at ss_hot and
+       13.24 dB at ff_cold
    * - DV-2
      - at ss_cold the pair was estimated at -11.5 dBm P1dB and -1.5 dBm IIP3 in the lowest
        setting, short of -10 and 0 dBm, and a current boost big enough would need over 2 times
@@ -331,3 +331,66 @@ names another run.
      - rows idd and idd_mismatch: 22.62 mA at tt, 21.61 to 24.39 mA over the 16 samples;
        func's gain with both followers at full current, 12.15 dB at tt
      - met on the schematic
+
+Review of the plan for drawing the differential variant (lnad_core)
+-------------------------------------------------------------------
+
+Figures come from the core extracted from layout/lnad_core.py, from ``signoff run
+signoff/lnad.toml`` at the four corners and 16 mismatch samples at tt, started at 22:49 UTC on
+2026-12-25 (SIGNOFF PASS), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 26 16
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - DL-1
+     - each code change charges three gate lines (about 2 pF) from VC's 3.2 pF; M1's current
+       fell to 0.32 of its final value at tt, and make-before-break alone moves the same charge
+     - project row (mode_dip)
+     - VC low impedance from eight copies of lna's VC branch on its own node (the replica's M2
+       gate on it too), and drivers with a 0.42 um / 16 um pull-down, so the line that is
+       released falls after the other has risen; the line MIMs kept for the lowest setting's
+       linearity
+     - step bench with the changes 3-0, 0-3, 1-2 and 2-1, row mode_dip (at least 0.8 of the
+       final value, unbinned) at every corner: 0.965 at ff_cold, 0.986 at tt; settling 0.04 to
+       0.18 us; func's idle window after power-up reads within 0.12 % of the operating point
+       (schematic, tt); waveforms before and after in doc/plots/lnad_mode_change.png
+     - met, extracted
+   * - DL-2
+     - a reflected half holding the shared drivers and line MIMs draws them twice, and LVS
+       refuses the merged sizes
+     - LVS
+     - the half cell (layout/lnad_half.py) holds only what the schematic has once a half; the
+       tank, bias, decode, drivers, line MIMs and pull-downs are drawn once
+     - LVS in ``signoff run signoff/lnad_core.toml``: match
+     - met
+   * - DL-3
+     - a core row with ideal coils reads 3-4 dB high and cannot fail
+     - project row (core_sdd21)
+     - the row is the sp bench's band minimum of Sdd21 in the highest setting, trimmed, with
+       the Q-10 coils and the route estimates of ip/lnad.sp
+     - row core_sdd21 in ``signoff run signoff/lnad_core.toml`` at every corner: 9.43 dB at
+       ss_hot; the planted slip (a group-A tank unit drawn on the dump bus) is caught by LVS
+     - met, extracted
+   * - DL-4
+     - route inductances dropped or stale once drawn; an SRC pin far from its source bus adds
+       50-65 pH
+     - project rows (sdd21, sdd11)
+     - each SRC pin on its source bus at the core's edge; ip/lnad.sp re-derives the source route
+       (17 um, 14 pH) and the drain route (60 um, 32 pH) from the drawn pins, lengths in comments
+     - every lnad row on the extracted core with these estimates; Sdd11 -15.0 dB at ss_cold
+     - met
+   * - DL-5
+     - lnad_core's checks and the extracted transients could push CI past 30 minutes
+     - CI time
+     - the 16 mismatch samples' supply current from a tone-free power-up (bench idle, 12 to
+       19 s a run instead of func's 63 to 100 s); extracted runs timed before switching: a
+       tone_low run 224 s, a step run 224 s, an sp run 18 s at tt, lnad_core's checks 23 s
+     - the whole ``signoff run signoff/lnad.toml`` took 7.4 minutes on 8 cores; CI_TIME
+     - fixed

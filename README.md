@@ -100,10 +100,14 @@ units' current to the tank. The steps are 0, -6.02, -12.04 and -18.06 dB by devi
 on-width at M1's drain is 8 units in every setting, so M1's bias, its V_DS and the input match
 do not move. A few static gates decode G1 G0, and inverters supplied from VC put each group's
 gate line at VC or VSS. The gate lines are shared by the halves, so the signal cancels on them.
+VC is made stiff by eight copies of lna's VC branch on one node (0.74 kohm instead of 5.9 kohm at
+tt, 0.46 mA more), and the drivers switch make-before-break: a line rises in 14 to 31 ns, while
+the line it releases falls through a 16 um long pull-down and takes 110 to 170 ns to reach half
+(schematic, tt and ss_cold). A code change thus takes its line charge from VDD, and M1's
+current stays within 4 % of its final value.
 The load is lna's 89 ohm from each side to VDD, so the common mode is loaded as hard as the
 differential one. The fixed MIM sits across the pair, and each bank bit is a MIM from each side
 to a plate with the switch between the plates, so the switch's resistance counts half a side.
-The circuit is on the schematic only: lnad_core is not drawn yet (signoff/pending).
 
 ```
             coils outside the core: lna's Lg, Ls and Ld with their routes, one set a side
@@ -113,7 +117,8 @@ The circuit is on the schematic only: lnad_core is not drawn yet (signoff/pendin
               |  half N: the same, on the same gate lines       and the 2-bit bank across the pair
    SRCP/SRCN --Ls-- VSS                                         two lna followers --> RF_OUTP/RF_OUTN
    G1 G0 --> decode: each group's tank gate at VC or VSS, its VDD gate the other way
-   IREF --> lna_bias for both halves, with a second pfet copy so VBSF feeds both followers
+   IREF --> lna_bias for both halves, a second pfet copy so VBSF feeds both followers,
+            and seven more VC branches on lna's VC node
 ```
 
 | pin | direction | function |
@@ -126,59 +131,81 @@ The circuit is on the schematic only: lnad_core is not drawn yet (signoff/pendin
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
+The core is drawn by layout/lnad_core.py with the same klayout.db primitives as lna_core
+(layout/draw.py). It is 510 x 147 um, and the two blocks of VDD decoupling (45 pF) on its outer
+sides take 36 % of that. Half P (layout/lnad_half.py: DC block, gate resistor, Cex, M1's five rows, the
+steering row and the follower) is drawn once and placed again reflected as half N. The
+tank (layout/lnad_tank.py), the bias, the decode and drivers, and the line MIMs with their
+pull-downs are drawn once, on the axis or mirrored about it. Each steering row orders its 16
+units so that groups A and B sit exactly on the row's centre and C and D 2.9 um either side of
+it. The RF pins and the tank pins are on the upper edge (each SRC pin on its source bus), and
+the outputs, IREF, G1, G0, B1, B0 and VSS on the lower one. The route inductances outside the
+core (ip/lnad.sp) follow the drawn pin positions. signoff/lnad_core.toml signs off the core
+alone, with DRC in both decks, LVS, extraction, its LEF and the band minimum of Sdd21. The
+planted slip is one group-A tank unit drawn onto the VDD dump bus, and LVS catches it.
+
+![lnad_core](doc/lnad_core_layout.png)
+
 Its rows are the project's own, set from the 802.11b receiver requirements (IEEE 802.11, HR/DSSS
 PHY, receiver specifications: minimum input level -76 dBm at 11 Mbit/s, maximum input level
--10 dBm), and live in signoff/lnad.toml on lna's locked corners. Figures are from the schematic,
-from `signoff run signoff/lnad.toml` started at 17:15 UTC on 2026-12-25 (the whole run, four
-corners and 16 mismatch samples at tt; SIGNOFF PASS), tabled by `make lnad-table`. The bank code
-is trimmed in the highest setting at each corner. Powers are differential, from and into 100 ohm.
+-10 dBm), and live in signoff/lnad.toml on lna's locked corners. The figures are from the
+extracted core (Magic, capacitance only) between the off-core coils. They come from
+`signoff run signoff/lnad.toml`, started at 22:49 UTC on 2026-12-25 (the whole run: four corners
+and 16 mismatch samples at tt, SIGNOFF PASS), and `make lnad-table` tabled them. The bank code
+is trimmed in the highest setting at each corner. Powers are differential, from and into
+100 ohm.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|---|
-| bank code chosen (highest setting) | | 1 | 2 | 0 | 0 | |
-| Sdd21, highest setting, lowest in band (dB) | >= 9 (stretch 10) | 12.06 | 10.17 | 12.20 | 13.39 | 10.17 at ss_hot |
-| Sdd21, highest setting, highest in band (dB) | <= 14 | 12.17 | 10.45 | 12.52 | 13.77 | 13.77 at ff_cold |
-| Sdd21 at 2.44 GHz, settings 3, 2, 1, 0 (dB) | | 12.17, 5.95, 0.05, -5.85 | 10.39, 4.26, -1.67, -7.61 | 12.39, 6.16, 0.24, -5.67 | 13.60, 7.26, 1.38, -4.50 | |
-| largest gain step error against 6.02 dB (dB) | <= 1 | 0.20 | 0.11 | 0.21 | 0.32 | 0.32 at ff_cold |
-| Sdd11, highest in band, every setting (dB) | <= -10 | -17.7 | -15.5 | -20.2 | -18.9 | -15.5 at ss_hot |
-| NF at 2.44 GHz, highest setting, from .noise (dB) | <= 4.5 (stretch 3.5) | 2.85 | 3.65 | 2.38 | 2.16 | 3.65 at ss_hot |
-| IIP3, highest setting (dBm) | >= -7 | -0.81 | -1.28 | -2.77 | 0.09 | -2.77 at ss_cold |
-| input P1dB, highest setting (dBm) | | -10.9 | -11.0 | -12.8 | -10.7 | |
-| IIP3, lowest setting (dBm) | >= 0 | 3.19 | 2.12 | 0.61 | 3.83 | 0.61 at ss_cold |
-| input P1dB, lowest setting (dBm) | >= -10 | -6.48 | -7.85 | -9.32 | -5.32 | -9.32 at ss_cold |
-| Rollett K of Sdd, lowest 10 MHz-10 GHz, every setting | > 1 | 419 | 671 | 404 | 297 | 297 at ff_cold |
+| bank code chosen (highest setting) | | 0 | 1 | 0 | 0 | |
+| Sdd21, highest setting, lowest in band (dB) | >= 9 (stretch 10) | 11.06 | 9.43 | 11.46 | 12.92 | 9.43 at ss_hot |
+| Sdd21, highest setting, highest in band (dB) | <= 14 | 11.20 | 9.58 | 11.86 | 13.24 | 13.24 at ff_cold |
+| Sdd21 at 2.44 GHz, settings 3, 2, 1, 0 (dB) | | 11.16, 4.98, -0.92, -6.80 | 9.57, 3.45, -2.48, -8.40 | 11.76, 5.60, -0.29, -6.19 | 13.17, 6.91, 1.07, -4.77 | |
+| largest gain step error against 6.02 dB (dB) | <= 1 | 0.17 | 0.10 | 0.14 | 0.24 | 0.24 at ff_cold |
+| Sdd11, highest in band, every setting (dB) | <= -10 | -16.3 | -18.5 | -15.0 | -15.3 | -15.0 at ss_cold |
+| \|Sdc21\| under Sdd21 at 2.44 GHz, every setting, no mismatch (dB) | >= 25 | 73.1 | 74.1 | 72.9 | 73.3 | 72.9 at ss_cold |
+| NF at 2.44 GHz, highest setting, from .noise (dB) | <= 4.5 (stretch 3.5) | 3.28 | 4.12 | 2.67 | 2.38 | 4.12 at ss_hot |
+| IIP3, highest setting (dBm) | >= -7 | -0.53 | -1.10 | -2.46 | 0.02 | -2.46 at ss_cold |
+| input P1dB, highest setting (dBm) | | -10.5 | -10.7 | -12.3 | -10.4 | |
+| IIP3, lowest setting (dBm) | >= 0 | 3.00 | 2.20 | 0.79 | 3.33 | 0.79 at ss_cold |
+| input P1dB, lowest setting (dBm) | >= -10 | -6.07 | -7.44 | -8.99 | -4.94 | -8.99 at ss_cold |
+| Rollett K of Sdd, lowest 10 MHz-10 GHz, every setting | > 1 | 396 | 621 | 436 | 322 | 322 at ff_cold |
 | abs(Delta) of Sdd, highest | < 1 | 0.53 | 0.47 | 0.53 | 0.64 | 0.64 at ff_cold |
-| Rollett K of Scc, lowest 10 MHz-10 GHz, every setting | > 1 | 24.0 | 26.5 | 32.0 | 21.8 | 21.8 at ff_cold |
-| abs(Delta) of Scc, highest | < 1 | 0.49 | 0.43 | 0.49 | 0.59 | 0.59 at ff_cold |
-| whole-circuit transient gain, highest setting (dB) | >= 9 | 12.15 | 10.36 | 12.38 | 13.60 | 10.36 at ss_hot |
-| supply current, idle, highest setting (mA) | <= 26 at tt (stretch 18) | 22.62 | | | | |
-| supply current, idle, lowest setting (mA) | <= 40 at tt | 22.65 | | | | |
-| settling of M1's and the tank-side current after a code step, both ways (us) | <= 1 | 0.19 | 0.17 | 0.24 | 0.20 | 0.24 at ss_cold |
+| Rollett K of Scc, lowest 10 MHz-10 GHz, every setting | > 1 | 21.3 | 23.9 | 27.9 | 19.5 | 19.5 at ff_cold |
+| abs(Delta) of Scc, highest | < 1 | 0.49 | 0.47 | 0.49 | 0.59 | 0.59 at ff_cold |
+| whole-circuit transient gain, highest setting (dB) | >= 9 | 11.16 | 9.55 | 11.72 | 13.14 | 9.55 at ss_hot |
+| supply current, idle, highest setting (mA) | <= 26 at tt (stretch 18) | 23.14 | | | | |
+| supply current, idle, lowest setting (mA) | <= 40 at tt | 23.19 | | | | |
+| settling of M1's and the tank-side current after a code step, both ways (us) | <= 1 | 0.10 | 0.18 | 0.12 | 0.06 | 0.18 at ss_hot |
+| M1's lowest current through a code change (3-0, 0-3, 1-2, 2-1), of its final | >= 0.8 | 0.986 | 0.994 | 0.987 | 0.965 | 0.965 at ff_cold |
 
-Under mismatch at tt (16 fixed-seed samples) Sdd21 stays between 11.82 and 12.32 dB, |Sdc21|
-at least 34.99 dB under Sdd21 (the row asks 25 dB), the gain steps within 0.25 dB of 6.02 dB,
-and the supply current between 21.61 and 24.39 mA. The stretch noise figure (3.65 dB at ss_hot,
-one half's noise as in lna) and the stretch supply current (22.6 mA, two lna halves' bias) are
-printed as missed and gate nothing. The lowest setting's linearity comes from lna's own stage
-with no boost or switched aid: the stage-only bench showed it meets the rows, and each aid would
-have moved the lowest gain step (doc/design-notes.md). Every code change disturbs M1's bias for
-about 0.2 us while the cascode gate lines charge from VC.
+Under mismatch at tt (16 fixed-seed samples) Sdd21 stays between 10.74 and 11.26 dB, |Sdc21|
+at least 35.9 dB under Sdd21 (the row asks 25 dB), the gain steps within 0.25 dB of 6.02 dB,
+and the idle supply current (a tone-free power-up, bench idle) between 21.49 and 24.14 mA. The
+stretch rows are printed as missed and gate nothing: Sdd21 of 10 dB (9.43 dB at ss_hot), the
+noise figure of 3.5 dB (4.12 dB at ss_hot, one half's noise as in lna) and 18 mA (23.1 mA, two
+lna halves' bias and the VC branches). The drawing costs 0.5 to 1.0 dB of Sdd21 against the
+schematic run before it, and the wiring on the tank nodes moves the trim one code down at tt and
+ss_hot (doc/design-notes.md). The lowest setting's linearity comes from lna's own stage with no boost or
+switched aid: the stage-only bench showed it meets the rows, and each aid would have moved the
+lowest gain step.
 
-The middle settings' stepped tones are a make target, not a row (`make lnad-tones`, started at
-17:28 UTC on 2026-12-25, schematic):
+The middle settings' stepped tones are a make target, `make lnad-tones`, not a row. The table
+is from its command, `signoff sim signoff/lnad.toml tone_mid --at setting=1,2`, run at the four
+corners side by side from 22:59 UTC on 2026-12-25, on the extracted core:
 
 | setting | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| 2 (-6 dB) | IIP3 (dBm) | 1.75 | 0.98 | -0.35 | 2.30 |
-| 2 (-6 dB) | input P1dB (dBm) | -7.75 | -8.72 | -10.15 | -7.00 |
-| 1 (-12 dB) | IIP3 (dBm) | 2.81 | 1.87 | 0.39 | 3.40 |
-| 1 (-12 dB) | input P1dB (dBm) | -6.75 | -8.02 | -9.48 | -5.74 |
+| 2 (-6 dB) | IIP3 (dBm) | 1.72 | 1.03 | -0.19 | 2.06 |
+| 2 (-6 dB) | input P1dB (dBm) | -7.54 | -8.46 | -9.84 | -6.87 |
+| 1 (-12 dB) | IIP3 (dBm) | 2.62 | 1.85 | 0.53 | 2.94 |
+| 1 (-12 dB) | input P1dB (dBm) | -6.47 | -7.70 | -9.17 | -5.50 |
 
-The -10 dBm maximum input is met in the lowest setting, where the AGC puts it; setting 2's P1dB is
-0.15 dB under it at ss_cold.
+The -10 dBm maximum input is met in the lowest setting, where the AGC puts it, and in the two
+middle settings too, with 0.16 dB to spare in setting 2 at ss_cold.
 
-`signoff run signoff/lnad.toml` took 12.9 minutes on eight cores (the run above), and its rows
-676 s inside `.ci/run`.
+`signoff run signoff/lnad.toml` took 7.4 minutes on eight cores (the run above), and
+`signoff run signoff/lnad_core.toml` 23 s with 13 s for its slip.
 
 ## Sign-off
 
@@ -191,22 +218,23 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff/lna.toml` holds the whole specification; both end SIGNOFF PASS. The stretch noise figure
 is printed as missed and gates nothing, and the system item in `signoff/pending` is the
 project's own. `signoff/lnad.toml` holds Kelvane-D's rows, which are the project's own and have
-no locked file, on lna's corners and on the schematic; it ends SIGNOFF PASS, and the parts of
-Kelvane-D not built yet (its layout, model, faults and datasheet section) stand in
-`signoff/pending`.
+no locked file, on lna's corners and on the extracted core, and `signoff/lnad_core.toml` signs
+off its drawn core alone; both end SIGNOFF PASS. The parts of Kelvane-D not built yet (its
+model, a planted circuit slip and its datasheet section) stand in `signoff/pending`.
 
 ## Use
 
 | command | what it does |
 |---|---|
 | `make` | the RF benches at tt and the results table (build/results_tt.md) |
-| `make gds` | the drawn core, build/gds/lna_core.gds, from layout/lna_core.py (klayout.db) |
-| `make test` | the measurement code's tests (pytest), the model's self-checking bench in Icarus, the GDS, then `signoff run` on each configuration in signoff/; this is the CI command |
+| `make gds` | the drawn cores, build/gds/lna_core.gds and lnad_core.gds, from layout/lna_core.py and layout/lnad_core.py (klayout.db) |
+| `make lef` | the LEF abstracts of both cores by Magic, build/lef/lna_core.lef and lnad_core.lef |
+| `make test` | the measurement code's tests (pytest), the model's self-checking bench in Icarus, the GDS and LEF, then `signoff run` on each configuration in signoff/; this is the CI command |
 | `make table` | every row at the four corners with its worst, from the last `signoff run signoff/lna.toml` |
 | `make blocks` | the block benches at the four corners: mirror ratios, gm3 against bias (both on the schematic), tank centres (extracted) |
 | `make twotone` | two tones at 2.440 and 2.450 GHz at tt, on the extracted core |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml) |
-| `make picture` | doc/lna_core_layout.png from the GDS |
+| `make picture` | doc/lna_core_layout.png and doc/lnad_core_layout.png from the GDS |
 | `make plots RUN="..."` | the datasheet's curves (doc/plots/) from the last `signoff run signoff/lna.toml`; RUN names that run (needs matplotlib) |
 | `make model-check` | the real-number model's self-checking bench in Icarus (part of `make test`) |
 | `make touchstone` | the S-parameters of the last sign-off runs, one file a corner (lna .s2p at the trimmed code, lnad .s4p a gain setting), into build/touchstone/ |
@@ -214,6 +242,7 @@ Kelvane-D not built yet (its layout, model, faults and datasheet section) stand 
 | `make lnad` | Kelvane-D's benches at tt and their table (build/results_lnad_tt.md) |
 | `make lnad-table` | every Kelvane-D row at the four corners with its worst, from the last `signoff run signoff/lnad.toml` |
 | `make lnad-tones` | Kelvane-D's stepped tones in the middle gain settings at the four corners |
+| `make lnad-mode-plot BEFORE=... AFTER=... RUN="..."` | M1's current through a code change from two step-bench runs, doc/plots/lnad_mode_change.png (needs matplotlib) |
 | `make rows` | types out the finger rows of ip/ again from ip/rows.py |
 
 `make` and `make test` install the Python packages they need when one is missing (`make deps`), from
@@ -231,9 +260,9 @@ lna's rows 641 s and its faults 193 s, lna_core's checks under a minute, and Kel
 |---|---|
 | ip/ | one hand-written subcircuit a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_core, lna_coil (with the off-core coils and routes), lna, and Kelvane-D's lnad_input, lnad_bias, lnad_tank, lnad_buffer, lnad_core, lnad; the finger rows in *_rows.sp are generated by ip/rows.py, and say so |
 | model/ | lna_model.sv, the real-number SystemVerilog model, its two-tone bench and its self-checking bench |
-| layout/ | lna_core.py, the klayout.db script that draws the core, and lna_core_png.py, its picture |
+| layout/ | draw.py, the drawing primitives; lna_core.py and lnad_core.py, the klayout.db scripts that draw the cores, lnad_core's half (lnad_half.py) and tank (lnad_tank.py); core_png.py, the pictures |
 | benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_*, the crossings configuration, and Kelvane-D's decks lnad_* on their own fixture |
 | kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model bench (kelvane.model), the datasheet plots (kelvane.plots), mixed-mode S-parameters and gain steps (kelvane.mixedmode, kelvane.lnad_sp), the step bench's settling (kelvane.step), the stage bench (kelvane.stage) and the Touchstone files (kelvane.touchstone) |
 | tests/ | pytest tests; tests/cases/ holds the decks they run, tests/faults/ the planted slips |
-| signoff/ | the sign-off configurations (lna.toml, lna_core.toml, lnad.toml), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (lna.toml, lna_core.toml, lnad.toml, lnad_core.toml), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review table (design_review.rst) |

@@ -298,20 +298,44 @@ more. The switches are 40 um nfets (19 ohm on) and the shunts res_high_po behind
   than the stage alone since the off steering units and the tank still load M1's drain. The
   margins are 0.7 and 0.6 dB. Should the drawn core lose them, the candidate is 1.5 times M1's
   current with 0.17 pF more Cex in the lowest setting (3.8 and 3.9 dB more margin for the
-  stage alone, 3.3 mA more, the step moved 0.56 dB), with VBSF kept off the boosted branch.
+  stage alone, 3.3 mA more, the step moved 0.56 dB), with VBSF kept off the boosted branch. The
+  drawn core kept them: -8.99 dBm and +0.79 dBm at ss_cold (`signoff run signoff/lnad.toml`,
+  22:49 UTC, extracted), so the boost is not built.
 
 ## Kelvane-D: circuit and benches
 
 The figures here are schematic, from `signoff sim signoff/lnad.toml BENCH` runs on 2026-12-25
 (scratch copies of the decks where the entry says so).
 
-- **Every code change pulls VC down.** The gate lines of the steering are switched between VC
-  and VSS, and the lines switched up (each with its 0.5 pF bypass and the units' gates) take
-  their charge from VC's 3.2 pF. At tt (a scratch copy of the step deck in plain ngspice) M1's
-  current dips from 12.8 mA to 4.5 mA for about 10 ns at each step and overshoots to 13.5 mA
-  before it settles within 2 % in 0.19 us (0.17 to 0.24 us over the corners, against the 1 us
-  row). We kept it, since the AGC steps during the preamble, and recorded it here: a larger VC
-  bypass or smaller line bypasses would shorten the dip.
+- **Every code change pulled VC down, and M1's current with it.** The gate lines of the steering
+  were switched between VC and VSS, and the lines switched up (each with its 0.5 pF bypass and
+  the units' gates) took their charge from VC's 3.2 pF, which VC's 64 uA bias copy refilled
+  slowly. At tt M1's current fell from 12.8 mA to 4.2 mA, 0.32 of its final value, about 7 ns
+  after each 3-to-0 or 0-to-3 change, and it overshot to 13.5 mA before it settled (0.17 to
+  0.24 us over the corners). Two things had to change, and neither was enough alone:
+  - A stiffer VC alone left a dip to 0.53 at tt, even with 16 VC branches. The old 1 um
+    pull-down dropped the released tank line in about 2 ns, while the other line took about
+    10 ns to rise, and M1's drain followed the falling line. A pull-down of L = 4 um reached 0.70.
+  - Make-before-break alone (a weak pull-down with lna's VC branch) reached 0.96 at tt, but VC
+    still fell 0.29 V and M1 took 115 ns to settle.
+
+  An nfet follower from VDD could not serve as the low-impedance copy of VC: VC is 1.22 V at
+  ss_cold with 1.60 V at the die, and the follower's gate would need about 2.0 V. Fix: seven
+  more copies of lna's VC branch (pfets of 4 um / 0.5 um from this block's P, diodes of
+  1.3 um / 1 um) on the VC node itself, so M2's replica in lna_bias stays on the same node, and a
+  pull-down of 0.42 um / 16 um in each driver. Eight branches did as well as sixteen (0.918
+  against 0.933 at ff_cold) for half the current. The rows then read dips of 0.92 to 0.99
+  (`signoff sim signoff/lnad.toml step`, four corners, schematic, 2026-12-25) and 0.965 to
+  0.994 on the extracted core (`signoff run signoff/lnad.toml`, 22:49 UTC). Settling fell from
+  0.17-0.24 us to 0.04-0.14 us, and the supply current rose 0.46 mA at tt. The waveforms before
+  and after are in doc/plots/lnad_mode_change.png (`make lnad-mode-plot`, from the step bench's
+  runs at tt on the schematic before and after the repair).
+- **The line MIMs stayed.** The common mode's Rollett K needs no MIM on the gate lines (6.7 at
+  ff_cold without them). Without them the lowest setting's IIP3 and P1dB at ss_cold lost 0.21 and
+  0.15 dB of their 0.6 and 0.7 dB margins, so the six 0.48 pF MIMs were kept.
+- **The step post refused the middle changes.** 4.8e-6 - 4.4e-6 comes out a rounding error
+  under the 0.4e-6 hold in floating point. Fix: the timing check allows 1e-9 of the hold.
+
 - **The step bench's last window fell outside the transient.** With the transient ending at
   exactly 4 us, the final window [3.9, 4.0] us lay a rounding error past the last time point,
   and the post refused it. Fix: the transient runs to 4.01 us.
@@ -329,3 +353,30 @@ The figures here are schematic, from `signoff sim signoff/lnad.toml BENCH` runs 
   moved by at most 0.05 dB (-2.773 against -2.797 dBm and -12.78 against -12.83 dBm in the
   highest setting, +0.609 against +0.616 dBm and -9.317 against -9.313 dBm in the lowest), and
   func's gain at tt by 0.001 dB.
+
+## Kelvane-D: the drawn core
+
+The figures here are from the core extracted from layout/lnad_core.py as it then stood, with
+`signoff sim` or `signoff run` on 2026-12-25 as each entry says.
+
+- **The tank sat low once drawn.** The wiring on TANKP and TANKN (34 fF to VSS, 19 fF to VDD,
+  38 fF to X and 61 fF between the pair, as Magic extracts it) moved the trim from code 1 to
+  code 0 at tt and from 2 to 1 at ss_hot. Sdd21's band minimum fell from 12.06 to 11.06 dB at
+  tt and from 10.17 to 9.43 dB at ss_hot (`signoff run signoff/lnad.toml`, 22:49 UTC, against
+  the schematic run of 17:15 UTC). As in lna, the whole chain's gain peaks with the tank a few
+  % above the band, so we kept the fixed MIM and record the margin: 0.43 dB above the 9 dB
+  floor at ss_hot.
+- **The tank's two fixed MIMs cannot cross the axis symmetrically.** Each fixed MIM's bottom
+  plate must reach the other side's sheet, and in the first draft TANKN's crossing sat 5 um above
+  the switch rows' VSS tap and next to bit 0's plate run. TANKN then read 0.16 fF (0.77 %) more
+  to VSS than TANKP, a systematic common-to-differential conversion. Fix: both crossings moved up
+  and made alike (5.5 um tall). The wiring to VSS now agrees within 0.03 % (21.066 and
+  21.073 fF), and |Sdc21| sits 72.9 to 74.1 dB under Sdd21 at every corner without mismatch.
+- **The 16 um pull-downs did not fit the decode's columns.** The decode and drivers are drawn
+  as columns of one nfet and one pfet on a shared poly line at a 2.5 um pitch. Fix: the drivers'
+  columns hold their pfets only, and the six long nfets lie under the halves, three a side,
+  below the line MIMs of the same lines, with their gates on the input tracks extended under
+  the halves.
+- **Two drawing slips in the assembly, both caught by DRC.** The bank bits' via stacks came
+  0.1 um from the tank's VSS bar on met3, and the decode's VDD pad gave a met5 strip 1.5 um wide
+  against the 1.6 um minimum. Fix: the vias moved 1.4 um down, and the pad is 1.6 um square.
