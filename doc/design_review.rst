@@ -392,5 +392,7 @@ signoff/lnad.toml`` at the four corners and 16 mismatch samples at tt, started a
      - the 16 mismatch samples' supply current from a tone-free power-up (bench idle, 12 to
        19 s a run instead of func's 63 to 100 s); extracted runs timed before switching: a
        tone_low run 224 s, a step run 224 s, an sp run 18 s at tt, lnad_core's checks 23 s
-     - the whole ``signoff run signoff/lnad.toml`` took 7.4 minutes on 8 cores; CI_TIME
+     - the whole ``signoff run signoff/lnad.toml`` took 7.4 minutes on 8 cores; ``.ci/run`` on a clean clone
+       with an empty HOME 20.5 minutes (2026-12-25), lnad's rows 449 s and lnad_core's checks
+       and slip under a minute of it
      - fixed

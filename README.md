@@ -250,9 +250,9 @@ requirements.txt: numpy, scikit-rf, pytest and klayout (the Python module that d
 (`.ci/run`) installs make, Icarus Verilog where it is missing and the packages of requirements.txt,
 and runs `make test`. It needs signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on
 the machine. `make plots` also needs matplotlib, which CI does not install since no test draws a
-plot. A whole run took 26.0 minutes on eight cores (a clean clone with an empty HOME, 2026-12-25):
-lna's rows 641 s and its faults 193 s, lna_core's checks under a minute, and Kelvane-D's rows
-676 s.
+plot. A whole run took 20.5 minutes on eight cores (`.ci/run` on a clean clone of 92c8721 with an
+empty HOME, 2026-12-25): lna's rows 526 s and its faults 171 s, lna_core's checks under a
+minute, Kelvane-D's rows 449 s, and lnad_core's checks and slip under a minute.
 
 ## Layout of the repository
 
