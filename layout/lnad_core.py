@@ -31,7 +31,7 @@ TRACKS = ["G1", "G0", "NA", "ENAB", "ENA", "ENBB", "ENB", "ENCB", "NC", "ENC",
 PITCH = 2.5            # columns
 SD = 0.7               # source and drain regions: room for the gate contact between their straps
 TRACK = (0.32, 0.7)    # met2 track width and pitch in the gap
-WELL_GAP = 3.0         # between the VDD and the driver supply's n-wells
+WELL_GAP = 3.0         # between the decode's VDD well and the drivers' VC well
 
 
 def fet(cell, x, y, w, l, kind):
@@ -361,7 +361,7 @@ def core():
     box(top, MET1, outline[2] - 0.6, t[1] - 0.1, outline[2] - 0.2, t[3] + 0.1)
     cuts(top, VIA1, outline[2] - 0.55, t[1] + 0.085, outline[2] - 0.25, t[3] - 0.085)
 
-    # VBSF: the bias's met5 line out to both channels, down... up on met4 to each stub
+    # VBSF: the bias's met5 line out to both channels, then up on met4 to each stub
     vbsf = bias_at["VBSF_LINE"]
     box(top, MET5, -VBSF_X - 1.5, vbsf[1], VBSF_X + 1.5, vbsf[3])
     both_via(top, -VBSF_X - 1.5, vbsf[1], -VBSF_X, vbsf[3], MET4, MET5)
@@ -394,8 +394,8 @@ def core():
     b = half["OUT"]
     both(top, MET4, OUT_X, 0.0, OUT_X + 4.0, b[3])
 
-    # VSS: each half's and the logic's to the tank's bar, the bar down the axis's sides to
-    # the bias's plate and the frame
+    # VSS: each half's to the tank's bar, the bar and the logic's rail down the axis's right
+    # side to the bias's plate, and the plate to the frame
     bar = tank["VSS"]
     b = half["VSS"]
     both(top, MET3, b[0], b[1], -61.0, b[3])
