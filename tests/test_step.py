@@ -254,32 +254,26 @@ def test_transient_that_ends_inside_the_last_hold_fails(tmp_path):
     assert "outside the transient" in result.stderr
 
 
-def test_bad_middle_timing_fails(tmp_path):
-    folder = bench(tmp_path)
-    # the first middle change inside the second step's hold
-    changed = arguments()
-    changed[changed.index("--middle") + 1] = 60e-6
-    assert failed(post("kelvane.step", folder, *changed))
-    # the middle changes closer than their hold
-    changed = arguments()
-    changed[changed.index("--middle-hold") + 1] = 12e-6
-    assert failed(post("kelvane.step", folder, *changed))
-    # a final window longer than the middle hold
-    changed = arguments()
-    changed[changed.index("--middle-hold") + 1] = 3e-6
-    assert failed(post("kelvane.step", folder, *changed))
-    # the middle changes not given
-    changed = arguments()
-    index = changed.index("--middle")
-    del changed[index:index + 3]
-    assert post("kelvane.step", folder, *changed).returncode != 0
+def changed(option, value, offset=1):
+    # the bench's arguments with one value replaced
+    words = arguments()
+    words[words.index(option) + offset] = value
+    return words
 
 
-def test_bad_timing_fails(tmp_path):
-    folder = bench(tmp_path)
-    changed = arguments()
-    changed[changed.index("--tone-delay") + 1] = 20e-6
-    assert failed(post("kelvane.step", folder, *changed))
-    changed = arguments()
-    changed[changed.index("--hold") + 1] = 35e-6
-    assert failed(post("kelvane.step", folder, *changed))
+@pytest.mark.parametrize("option, value", [
+    ("--middle", 60e-6),        # the first middle change inside the second step's hold
+    ("--middle-hold", 12e-6),   # the middle changes closer than their hold
+    ("--middle-hold", 3e-6),    # a final window longer than the middle hold
+    ("--tone-delay", 20e-6),    # a tone window running into the final window
+    ("--hold", 35e-6),          # steps closer than the hold
+])
+def test_bad_timing_fails(option, value, tmp_path):
+    assert failed(post("kelvane.step", bench(tmp_path), *changed(option, value)))
+
+
+def test_missing_middle_changes_fail(tmp_path):
+    words = arguments()
+    index = words.index("--middle")
+    del words[index:index + 3]
+    assert post("kelvane.step", bench(tmp_path), *words).returncode != 0
