@@ -103,8 +103,9 @@ gate line at VC or VSS. The gate lines are shared by the halves, so the signal c
 VC is made stiff by eight copies of lna's VC branch on one node (0.74 kohm instead of 5.9 kohm at
 tt, 0.46 mA more), and the drivers switch make-before-break: a line rises in 14 to 31 ns, while
 the line it releases falls through a 16 um long pull-down and takes 110 to 170 ns to reach half
-(schematic, tt and ss_cold). A code change thus takes its line charge from VDD, and M1's
-current stays within 4 % of its final value.
+(scratch copies of the step deck in plain ngspice, schematic, tt and ss_cold, 2026-12-25). A
+code change thus takes its line charge from VDD, and M1's
+current stays within 4 % of its final value (row mode_dip in the run tabled below).
 The load is lna's 89 ohm from each side to VDD, so the common mode is loaded as hard as the
 differential one. The fixed MIM sits across the pair, and each bank bit is a MIM from each side
 to a plate with the switch between the plates, so the switch's resistance counts half a side.
@@ -132,7 +133,8 @@ to a plate with the switch between the plates, so the switch's resistance counts
 | VSS | ground | |
 
 The core is drawn by layout/lnad_core.py with the same klayout.db primitives as lna_core
-(layout/draw.py). It is 510 x 147 um, and the two blocks of VDD decoupling (45 pF) on its outer
+(layout/draw.py). It is 510 x 147 um (lnad_core.area_um2 in `signoff run
+signoff/lnad_core.toml`, 2026-12-25), and the two blocks of VDD decoupling (45 pF) on its outer
 sides take 36 % of that. Half P (layout/lnad_half.py: DC block, gate resistor, Cex, M1's five rows, the
 steering row and the follower) is drawn once and placed again reflected as half N. The
 tank (layout/lnad_tank.py), the bias, the decode and drivers, and the line MIMs with their

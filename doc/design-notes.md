@@ -312,7 +312,8 @@ The figures here are schematic, from `signoff sim signoff/lnad.toml BENCH` runs 
   the units' gates) took their charge from VC's 3.2 pF, which VC's 64 uA bias copy refilled
   slowly. At tt M1's current fell from 12.8 mA to 4.2 mA, 0.32 of its final value, about 7 ns
   after each 3-to-0 or 0-to-3 change, and it overshot to 13.5 mA before it settled (0.17 to
-  0.24 us over the corners). Two things had to change, and neither was enough alone:
+  0.24 us over the corners). Two things had to change, and neither was enough alone (scratch
+  copies of the step deck in plain ngspice, schematic, 2026-12-25):
   - A stiffer VC alone left a dip to 0.53 at tt, even with 16 VC branches. The old 1 um
     pull-down dropped the released tank line in about 2 ns, while the other line took about
     10 ns to rise, and M1's drain followed the falling line. A pull-down of L = 4 um reached 0.70.
