@@ -22,7 +22,7 @@ all: results
 
 # PYTHON PACKAGES: installed from requirements.txt when one of them is missing
 deps:
-	@$(PYTHON) -c "import numpy, skrf, pytest, klayout.db" 2> /dev/null || { \
+	@$(PYTHON) -c "import numpy, skrf, pytest, klayout.db, matplotlib" 2> /dev/null || { \
 	  echo "Installing requirements.txt into $(PYTHON)"; \
 	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt; }
 
@@ -91,6 +91,9 @@ model-check:
 	$(IVERILOG) -g2012 -s lna_model_check_tb -Plna_model_check_tb.PARAMS='"tests/cases/model_known.params"' \
 	  -o build/model/lna_model_check.vvp model/lna_model.sv model/lna_model_check_tb.sv
 	$(VVP) -n build/model/lna_model_check.vvp
+	$(IVERILOG) -g2012 -s lnad_model_check_tb -Plnad_model_check_tb.PARAMS='"tests/cases/lnad_model_known.params"' \
+	  -o build/model/lnad_model_check.vvp model/lnad_model.sv model/lnad_model_check_tb.sv
+	$(VVP) -n build/model/lnad_model_check.vvp
 
 signoff:
 	for config in signoff/*.toml; do \
@@ -167,6 +170,13 @@ lnad-mode-plot:
 	  exit 1; }
 	$(PYTHON) -m kelvane.plots mode-change --before "$(BEFORE)" --after "$(AFTER)" \
 	  --out doc/plots/lnad_mode_change.png --run "$(RUN)"
+
+# LNAD DATASHEET PLOTS from the last signoff run of signoff/lnad.toml; RUN names that run
+# (command and date); lna's default RUN gives way to lnad's, a RUN given stands
+.PHONY: lnad-plots
+lnad-plots: RUN := $(if $(filter file,$(origin RUN)),signoff run $(LNAD_CONFIG)$(comma) read on $(DATE),$(RUN))
+lnad-plots:
+	$(PYTHON) -m kelvane.plots lnad --runs build/signoff/lnad/spec --out doc/plots --run "$(RUN)"
 
 # STAGE: lna's input stage alone at ss_cold, its compression against current and switched aids
 stage: deps

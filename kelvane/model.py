@@ -39,7 +39,7 @@ class ModelError(ValueError):
 
 # ---- EXTRACTED WIRING -------------------------------------------------------
 
-def wiring(text, cell="lna_core"):
+def wiring(text, cell="lna_core", owner=OWNER, required=("xin_g", "tank", "rf_out")):
     # the capacitors of the extracted cell that touch a block's signal net
     lines = text.splitlines()
     starts = [i for i, line in enumerate(lines)
@@ -56,11 +56,11 @@ def wiring(text, cell="lna_core"):
         if not match:
             raise ModelError(f"unread capacitor line in {cell}: {line!r}")
         a, b = match.group(2).lower(), match.group(3).lower()
-        if a in OWNER or b in OWNER:
+        if a in owner or b in owner:
             found.append((a, b, float(match.group(4))))
     else:
         raise ModelError(f"{cell} has no .ends")
-    missing = [net for net in ("xin_g", "tank", "rf_out")
+    missing = [net for net in required
                if not any(net in pair[:2] for pair in found)]
     if missing:
         raise ModelError(f"the extracted {cell} has no wiring capacitance at "
@@ -68,16 +68,16 @@ def wiring(text, cell="lna_core"):
     return found
 
 
-def place(capacitors):
+def place(capacitors, blocks=NODES, owner=OWNER):
     # each capacitor goes to a block whose deck has both its nets, the owner first,
     # else to its owner with the far end at AC ground
-    lines = {block: [] for block in NODES}
+    lines = {block: [] for block in blocks}
     for index, (a, b, farads) in enumerate(capacitors):
-        owners = [OWNER[net] for net in (a, b) if net in OWNER]
-        order = owners + [block for block in NODES if block not in owners]
-        block = next((block for block in order if a in NODES[block] and b in NODES[block]),
+        owners = [owner[net] for net in (a, b) if net in owner]
+        order = owners + [block for block in blocks if block not in owners]
+        block = next((block for block in order if a in blocks[block] and b in blocks[block]),
                      owners[0])
-        nodes = NODES[block]
+        nodes = blocks[block]
         lines[block].append(f"cwire{index} {nodes.get(a, '0')} {nodes.get(b, '0')} {farads:.6g}")
     return lines
 
@@ -178,13 +178,15 @@ def echoed(log, name):
     return float(values[0])
 
 
-def icarus(params, folder):
-    # the model's own two-tone bench on this corner's parameter file
-    top = "lna_model_twotone_tb"
+def icarus(params, folder, product="lna", names=("s21_db", "iip3_2tone_dbm"), overrides=()):
+    # the model's own two-tone bench on this corner's parameter file; overrides are
+    # more of the bench's parameters as (name, value)
+    top = f"{product}_model_twotone_tb"
     binary = Path(folder) / f"{top}.vvp"
     compile_line = ["iverilog", "-g2012", "-o", str(binary), "-s", top,
                     f'-P{top}.PARAMS="{Path(params).resolve()}"',
-                    str(MODEL / "lna_model.sv"), str(MODEL / f"{top}.sv")]
+                    *(f"-P{top}.{name}={value}" for name, value in overrides),
+                    str(MODEL / f"{product}_model.sv"), str(MODEL / f"{top}.sv")]
     for command in (compile_line, ["vvp", "-n", str(binary)]):
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         if result.returncode != 0:
@@ -195,7 +197,7 @@ def icarus(params, folder):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    for name in ("s21_db", "iip3_2tone_dbm"):
+    for name in names:
         if name not in figures or not numpy.isfinite(figures[name]):
             raise ModelError(f"the model's two-tone bench printed no {name}")
     return figures
