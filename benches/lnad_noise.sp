@@ -18,5 +18,15 @@ write noise.raw all
 ac lin 1 2.44e9 2.44e9
 let vd = v(port3) - v(port4)
 write noise_ac.raw vd
+
+* SWEEP FOR THE DATASHEET PLOT
+* A swept noise run adds an integrated-noise plot after its spectrum and leaves that
+* one current, so the spectrum is the plot before it; the AC sweep's output is vd again.
+noise v(port3,port4) vtp lin 51 2.0e9 3.0e9
+setplot previous
+write noise_sweep.raw all
+ac lin 51 2.0e9 3.0e9
+let vd = v(port3) - v(port4)
+write noise_sweep_ac.raw vd
 .endc
 .end

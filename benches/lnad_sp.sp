@@ -11,7 +11,8 @@ vemfp emfp 0 0
 vemfn emfn 0 0
 
 * Each setting: each port driven in turn by 1 V, the others at rest, band and
-* wide sweeps; the post builds the mixed-mode parameters.
+* wide sweeps; the post builds the mixed-mode parameters. The 2-3 GHz sweep, 20 MHz
+* apart, is for the datasheet plot alone: no row reads it.
 .control
 alter vtn acphase = 0
 let g = 3
@@ -44,6 +45,8 @@ while g >= 0
     write lnad_band_g{$gs}_p{$ps}.raw v(port1) v(port2) v(port3) v(port4)
     ac dec 50 10e6 10e9
     write lnad_wide_g{$gs}_p{$ps}.raw v(port1) v(port2) v(port3) v(port4)
+    ac lin 51 2.0e9 3.0e9
+    write lnad_plot_g{$gs}_p{$ps}.raw v(port1) v(port2) v(port3) v(port4)
     setplot const
     let p = p + 1
   end

@@ -75,8 +75,13 @@ First review
      - a model whose gain comes from the whole circuit agrees with it by construction
      - binding rows
      - the model takes its parameters from block simulations
-     - rows model_s21, model_iip3, model_gain
-     - not built yet (signoff/pending)
+     - rows model_s21, model_iip3, model_gain met at every corner (S21 error at most 0.36 dB,
+       IIP3 error at most 0.20 dB); tests/test_model.py reads a known composed gain against a
+       reference 0.7 dB away. Kelvane-D's model takes its parameters from its blocks the same
+       way: rows model_sdd21, model_iip3 and model_steps met at every corner in ``signoff run
+       signoff/lnad.toml`` (01:02 UTC, 2026-12-26), Sdd21 error at most 0.28 dB, IIP3 error
+       at most 0.69 dB, steps within 0.24 dB
+     - done
    * - DR-8
      - a resistor's temp= gives the noise of 317 K, so the noise figure reads low
      - binding row

@@ -66,7 +66,7 @@ def sweep_frequency(plot, name):
     return frequency
 
 
-def noise_figures(noise_plot, ac_plot, resistance=RESISTANCE):
+def noise_figures(noise_plot, ac_plot, resistance=RESISTANCE, output_name="v(port2)"):
     # the figure at each point of a noise sweep and an AC sweep on the same grid
     frequency = sweep_frequency(noise_plot, "noise plot")
     frequency_ac = sweep_frequency(ac_plot, "AC plot")
@@ -76,7 +76,7 @@ def noise_figures(noise_plot, ac_plot, resistance=RESISTANCE):
                          f"({len(frequency)} and {len(frequency_ac)} points)")
     output = power_density(noise_plot, "onoise_spectrum")
     referred = power_density(noise_plot, "inoise_spectrum")
-    gain = numpy.abs(ac_plot.vector("v(port2)"))
+    gain = numpy.abs(ac_plot.vector(output_name))
     figures = numpy.empty(len(frequency))
     for index, point in enumerate(frequency):
         try:

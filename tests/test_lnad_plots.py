@@ -1,0 +1,314 @@
+import re
+import shutil
+from types import SimpleNamespace
+
+import numpy
+import pytest
+
+from kelvane import plots
+from kelvane.rawfile import RawError
+from spice import CASES, ROOT, deck, failed, figures, post, simulate, write_raw
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+# S21 of each half at each corner in pair_sp.sp: ss_cold's is the smallest, so its Sdd21
+# is the lowest and ss_cold is the worst corner
+HALVES = {"tt": -3, "ss_hot": -2.6, "ss_cold": -2.2, "ff_cold": -3.5}
+WORST = "ss_cold"
+# tone_differential.sp's ladder: 36 steps of 8 cycles from 1 ns, IIP3 -5 dBm, a1 = 2
+LADDER = "--t0 1e-9 --steps 36 --cycles 8 --settle 2"
+BAND = numpy.linspace(2.401e9, 2.495e9, 11)
+# the plot sweep added to pair_sp.sp, 100 MHz apart: 2.4 and 2.5 GHz lie just outside the band
+PLOT = numpy.linspace(2.0e9, 3.0e9, 11)
+# the step bench's times in signoff/lnad.toml
+STEPS = (1e-6, 2.5e-6)
+TONE = (1e-6, 50e-9)
+F0 = 2.44e9
+SETTLED = 10e-3
+# the output over the EMF across each pair after each change: -6.02 and +12.04 dB
+RATIOS = (0.25, 2.0)
+GLITCH = 0.1e-3
+
+
+def cells(folder, source="lnad_core, extracted by Magic"):
+    (folder / "cells.spice").write_text(f"* The cells of bench\n* {source}\n")
+
+
+def forward(frequency, s21, level, pole=2.44e9):
+    return s21 * level / (1 + 1j * frequency / pole)
+
+
+def with_plot_sweep(text, sweep="ac lin 11 2.0e9 3.0e9"):
+    # pair_sp.sp with the lnad sp bench's 2-3 GHz plot sweep after its wide sweep
+    line = "write lnad_wide_g{$g}_p{$k}.raw frequency v(port1) v(port2) v(port3) v(port4)\n"
+    assert text.count(line) == 1
+    return text.replace(line, line + f"{sweep}\n" + line.replace("wide", "plot"))
+
+
+@pytest.fixture(scope="module")
+def sp_runs(tmp_path_factory):
+    return {corner: simulate(with_plot_sweep(deck("pair_sp.sp", s21a=s21, s21b=s21)),
+                             tmp_path_factory.mktemp(f"sp_{corner}"))
+            for corner, s21 in HALVES.items()}
+
+
+def swept_pad():
+    # pad_noise_differential.sp's one-point runs as the lnad noise bench's plot sweep
+    text = (CASES / "pad_noise_differential.sp").read_text()
+    for old, new in (("noise v(port3,port4) vemfp lin 1 2.44e9 2.44e9\nwrite noise.raw",
+                      "noise v(port3,port4) vemfp lin 11 2.0e9 3.0e9\nsetplot previous\n"
+                      "write noise_sweep.raw all"),
+                     ("ac lin 1 2.44e9 2.44e9", "ac lin 11 2.0e9 3.0e9"),
+                     ("write noise_ac.raw", "write noise_sweep_ac.raw")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    return text
+
+
+@pytest.fixture(scope="module")
+def noise_run(tmp_path_factory):
+    return simulate(swept_pad(), tmp_path_factory.mktemp("noise"))
+
+
+@pytest.fixture(scope="module")
+def tone_run(tmp_path_factory):
+    return simulate((CASES / "tone_differential.sp").read_text(),
+                    tmp_path_factory.mktemp("tone"))
+
+
+def step_raw(path, names=("time", "im1", "itank", "v(emfp)", "v(emfn)", "v(port3)", "v(port4)"),
+             stop=4.1e-6):
+    # 1 ns apart, 5 ps in the tone windows; M1's current dips to 0.4 of its final value
+    # 10 ns after each change, the output steps by GLITCH for 5 ns at it, and the tone's
+    # output over its EMF is RATIOS after each change
+    coarse = numpy.arange(round(stop / 1e-9) + 1) * 1e-9
+    fine = [start + TONE[0] + numpy.arange(round(TONE[1] / 5e-12) + 1) * 5e-12
+            for start in STEPS]
+    time = numpy.union1d(coarse, numpy.concatenate(fine))
+    im1 = numpy.full_like(time, SETTLED)
+    emf = numpy.zeros_like(time)
+    output = numpy.zeros_like(time)
+    for start, ratio in zip(STEPS, RATIOS):
+        im1 *= numpy.interp(time - start, [0, 10e-9, 50e-9], [1, 0.4, 1])
+        window = (time >= start + TONE[0]) & (time <= start + sum(TONE))
+        emf[window] = 0.01 * numpy.sin(2 * numpy.pi * F0 * time[window])
+        output[window] = ratio * emf[window]
+        output += GLITCH * ((time >= start) & (time < start + 5e-9))
+    vectors = {"time": time, "im1": im1, "itank": im1 / 2, "v(emfp)": emf / 2,
+               "v(emfn)": -emf / 2, "v(port3)": output / 2, "v(port4)": -output / 2}
+    return write_raw(path, {name: vectors[name] for name in names})
+
+
+def config(tmp_path):
+    # signoff/lnad.toml with the tone benches' ladders set to the case deck's
+    text, count = re.subn(r"--t0 \S+ --steps \d+ --cycles \d+ --settle \d+", LADDER,
+                          (ROOT / "signoff" / "lnad.toml").read_text())
+    assert count >= 2
+    path = tmp_path / "lnad.toml"
+    path.write_text(text)
+    return path
+
+
+def runs(tmp_path, sp_runs, noise_run, tone_run, sp=CORNERS, noise=CORNERS,
+         tones=("tt", WORST), step=True):
+    spec = tmp_path / "spec"
+    places = [("sp", corner, sp_runs[corner]) for corner in sp]
+    places += [("noise", corner, noise_run) for corner in noise]
+    places += [(bench, corner, tone_run) for bench in ("tone_high", "tone_low")
+               for corner in tones]
+    for bench, corner, source in places:
+        folder = spec / bench / corner
+        shutil.copytree(source, folder)
+        cells(folder)
+    if step:
+        folder = spec / "step" / "tt"
+        folder.mkdir(parents=True)
+        cells(folder)
+        step_raw(folder / "step.raw")
+    return spec
+
+
+def test_whole_run_reads_with_the_worst_corner_from_the_data(tmp_path, sp_runs, noise_run,
+                                                             tone_run):
+    found = plots.read_lnad(runs(tmp_path, sp_runs, noise_run, tone_run), config(tmp_path))
+    assert found.worst == WORST
+    assert [corner.name for corner in found.settings] == list(CORNERS)
+    for corner in found.settings:
+        # the sdd21 row's figure, as the sp post prints it
+        wanted = figures(post("kelvane.lnad_sp", sp_runs[corner.name]))["sdd21_min_db"]
+        assert corner.sdd21_min_db == pytest.approx(wanted, abs=1e-4)
+    assert [corner.name for corner in found.noise] == list(CORNERS)
+    assert {bench: [corner.name for corner in found.tones[bench]] for bench in found.tones} == \
+        {"tone_high": ["tt", WORST], "tone_low": ["tt", WORST]}
+    assert len(found.changes) == 2
+
+
+def test_sweeps_merge_around_the_band(tmp_path, sp_runs, noise_run, tone_run):
+    folder = runs(tmp_path, sp_runs, noise_run, tone_run) / "sp" / "tt"
+    corner = plots.lnad_settings(folder, "tt")
+    assert numpy.all(numpy.diff(corner.frequency) > 0)
+    assert corner.frequency[corner.in_band] == pytest.approx(BAND)
+    # the plot sweep's points outside the band: all of them here
+    outside = corner.frequency[~corner.in_band]
+    assert outside == pytest.approx(PLOT)
+    assert numpy.all((outside < BAND[0]) | (outside > BAND[-1]))
+    for setting in range(4):
+        wanted = 20 * numpy.log10(numpy.abs(forward(BAND, HALVES["tt"], 2 ** setting)))
+        assert corner.sdd21_db[setting][corner.in_band] == pytest.approx(wanted, abs=1e-6)
+        assert corner.sdd11_db[setting] == pytest.approx(20 * numpy.log10(0.2), abs=1e-6)
+
+
+def test_a_tie_goes_to_the_first_corner():
+    settings = [SimpleNamespace(name=name, sdd21_min_db=value)
+                for name, value in zip(CORNERS, (10.0, 9.5, 9.5, 11.0))]
+    assert plots.worst_corner(settings) == "ss_hot"
+
+
+def lnad(spec, out, config_path):
+    return post("kelvane.plots", spec.parent, "lnad", "--runs", spec, "--out", out, "--run",
+                "test", "--config", config_path)
+
+
+@pytest.mark.parametrize("missing, message", [
+    ({"sp": CORNERS[:3]}, "sp at ff_cold: no run folder"),
+    ({"noise": ("tt", "ss_cold", "ff_cold")}, "noise at ss_hot: no run folder"),
+    # the worst corner's tones, found from the data, are not there
+    ({"tones": ("tt",)}, f"tone_high at {WORST}: no run folder"),
+    ({"step": False}, "step at tt: no run folder"),
+])
+def test_a_missing_run_names_its_bench_and_corner(tmp_path, sp_runs, noise_run, tone_run,
+                                                  missing, message):
+    spec = runs(tmp_path, sp_runs, noise_run, tone_run, **missing)
+    with pytest.raises(ValueError, match=message):
+        plots.read_lnad(spec, config(tmp_path))
+    result = lnad(spec, tmp_path / "out", config(tmp_path))
+    assert failed(result)
+    assert message in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("bench, corner, name", [
+    ("sp", "ss_hot", "lnad_band_g2_p3.raw"),
+    ("sp", "tt", "lnad_plot_g0_p1.raw"),
+    ("noise", "ff_cold", "noise_sweep.raw"),
+    ("noise", "tt", "noise_sweep_ac.raw"),
+    ("tone_low", WORST, "tone.raw"),
+    ("step", "tt", "step.raw"),
+])
+def test_a_missing_raw_file_names_it(tmp_path, sp_runs, noise_run, tone_run, bench, corner,
+                                     name):
+    spec = runs(tmp_path, sp_runs, noise_run, tone_run)
+    (spec / bench / corner / name).unlink()
+    with pytest.raises(ValueError, match=f"{bench} at {corner}: .*{re.escape(name)}"):
+        plots.read_lnad(spec, config(tmp_path))
+
+
+def test_the_plot_sweep_is_read_and_the_wide_sweep_is_not(tmp_path, sp_runs, noise_run,
+                                                          tone_run):
+    spec = runs(tmp_path, sp_runs, noise_run, tone_run)
+    folder = spec / "sp" / "tt"
+    for path in folder.glob("lnad_wide_g*_p*.raw"):
+        path.unlink()
+    corner = plots.lnad_settings(folder, "tt")
+    # the plot sweep's points and the band sweep's, Sdd21 of the half's pole
+    assert numpy.sort(corner.frequency) == pytest.approx(numpy.sort(numpy.concatenate([PLOT,
+                                                                                      BAND])))
+    for setting in range(4):
+        wanted = 20 * numpy.log10(numpy.abs(forward(corner.frequency, HALVES["tt"],
+                                                    2 ** setting)))
+        assert corner.sdd21_db[setting] == pytest.approx(wanted, abs=1e-6)
+    # a run of the bench from before the plot sweep: its sp folder has no lnad_plot files
+    for path in folder.glob("lnad_plot_g*_p*.raw"):
+        path.unlink()
+    with pytest.raises(ValueError, match="sp at tt: .*lnad_plot_g0_p1.raw"):
+        plots.read_lnad(spec, config(tmp_path))
+
+
+def test_a_plot_sweep_short_of_2_to_3_ghz_fails(tmp_path):
+    folder = simulate(with_plot_sweep((CASES / "pair_sp.sp").read_text(),
+                                      "ac lin 11 2.0e9 2.9e9"), tmp_path)
+    with pytest.raises(ValueError, match="plot g0 sweep .* does not cover"):
+        plots.lnad_settings(folder, "tt")
+
+
+def test_a_schematic_run_fails(tmp_path, sp_runs, noise_run, tone_run):
+    spec = runs(tmp_path, sp_runs, noise_run, tone_run)
+    cells(spec / "noise" / "ss_cold", "Schematic of lnad_input, lnad_bias")
+    with pytest.raises(ValueError, match="noise at ss_cold: .*not a run on the extracted core"):
+        plots.read_lnad(spec, config(tmp_path))
+
+
+def test_noise_sweep_reads_the_differential_output(noise_run):
+    # the 6 dB pad a side reads 6 dB from the 100 ohm differential source at 290 K
+    options = plots.noise_options(ROOT / "signoff" / "lnad.toml")
+    assert options == {"output": "vd", "resistance": 100}
+    found = plots.lnad_noise(noise_run, "tt", **options)
+    assert len(found.nf_frequency) == 11
+    assert found.nf_db == pytest.approx(numpy.full(11, 6.0), abs=0.01)
+    # taken as a 50 ohm source it would read about 8.43 dB
+    single = plots.lnad_noise(noise_run, "tt", "vd", 50)
+    assert single.nf_db == pytest.approx(numpy.full(11, 10 * numpy.log10(1 + 2 * (10 ** 0.6 - 1))),
+                                         abs=0.01)
+    with pytest.raises(RawError, match="v\\(port2\\)"):
+        plots.lnad_noise(noise_run, "tt", "v(port2)", 100)
+
+
+def test_tone_fit_is_the_differential_one(tmp_path, tone_run):
+    steps = plots.ladder(config(tmp_path), "tone_high", differential=True)
+    found = plots.lnad_tone(tone_run, "tt", steps)
+    # the case deck's cubic: IIP3 -5 dBm available from 100 ohm, a1 = 2
+    assert found.fit["iip3_dbm"] == pytest.approx(-5, abs=0.05)
+    assert found.fit["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
+    assert found.powers_dbm == pytest.approx(-45.0 + numpy.arange(36), abs=0.03)
+    assert found.output_dbm[:5] == pytest.approx(found.powers_dbm[:5] + found.fit["a1_db"],
+                                                 abs=0.01)
+
+
+def test_tone_bench_must_be_differential():
+    with pytest.raises(ValueError, match="unparsed tone_high post line"):
+        plots.ladder(ROOT / "signoff" / "lnad.toml", "tone_high")
+    with pytest.raises(ValueError, match="no --differential"):
+        plots.ladder(ROOT / "signoff" / "lna.toml", "tone", differential=True)
+
+
+def test_step_changes_read_current_output_and_gain(tmp_path):
+    timing = plots.mode_timing(ROOT / "signoff" / "lnad.toml")
+    tones = plots.step_tones(ROOT / "signoff" / "lnad.toml")
+    assert tones == {"f0": F0, "delay": TONE[0], "length": TONE[1]}
+    step_raw(tmp_path / "step.raw")
+    changes = plots.lnad_changes(tmp_path, timing, tones)
+    assert len(changes) == 2
+    for change, ratio in zip(changes, RATIOS):
+        assert change.gain_db == pytest.approx(20 * numpy.log10(2 * ratio), abs=1e-3)
+        assert change.quiet_mv == pytest.approx(GLITCH * 1e3)
+        assert change.current.final_ma == pytest.approx(SETTLED * 1e3)
+        assert change.current.lowest() == pytest.approx(0.4, abs=1e-6)
+        # from 100 ns before the change to the end of its 1.5 us hold
+        for time_ns in (change.time_ns, change.current.time_ns):
+            assert time_ns[0] == pytest.approx(-100) and time_ns[-1] == pytest.approx(1500)
+        assert numpy.abs(change.output_mv).max() == pytest.approx(ratio * 10, rel=1e-3)
+
+
+def test_step_without_the_output_fails(tmp_path):
+    step_raw(tmp_path / "step.raw", names=("time", "im1", "itank", "v(emfp)", "v(emfn)"))
+    timing = plots.mode_timing(ROOT / "signoff" / "lnad.toml")
+    with pytest.raises(RawError, match="v\\(port3\\)"):
+        plots.lnad_changes(tmp_path, timing, plots.step_tones(ROOT / "signoff" / "lnad.toml"))
+
+
+def test_step_run_shorter_than_the_hold_fails(tmp_path):
+    step_raw(tmp_path / "step.raw", stop=3.5e-6)
+    timing = plots.mode_timing(ROOT / "signoff" / "lnad.toml")
+    with pytest.raises(ValueError, match="outside the transient"):
+        plots.lnad_changes(tmp_path, timing, plots.step_tones(ROOT / "signoff" / "lnad.toml"))
+
+
+def test_draws_the_five_plots(tmp_path, sp_runs, noise_run, tone_run):
+    # matplotlib is in requirements.txt, so CI draws them too
+    spec = runs(tmp_path, sp_runs, noise_run, tone_run)
+    out = tmp_path / "out"
+    result = lnad(spec, out, config(tmp_path))
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == [str(out / name) for name in plots.LNAD_FILES]
+    for name in plots.LNAD_FILES:
+        assert (out / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert sorted(path.name for path in out.iterdir()) == sorted(plots.LNAD_FILES)

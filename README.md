@@ -152,8 +152,10 @@ Its rows are the project's own, set from the 802.11b receiver requirements (IEEE
 PHY, receiver specifications: minimum input level -76 dBm at 11 Mbit/s, maximum input level
 -10 dBm), and live in signoff/lnad.toml on lna's locked corners. The figures are from the
 extracted core (Magic, capacitance only) between the off-core coils. They come from
-`signoff run signoff/lnad.toml`, started at 22:49 UTC on 2026-12-25 (the whole run: four corners
-and 16 mismatch samples at tt, SIGNOFF PASS), and `make lnad-table` tabled them. The bank code
+`signoff run signoff/lnad.toml`, started at 01:02 UTC on 2026-12-26 (the whole run: four corners,
+16 mismatch samples at tt, the model bench and the planted slip, SIGNOFF PASS), and
+`make lnad-table` tabled them. doc/datasheet.md has Kelvane-D's own section: pins, the gain-code
+table, these figures, the curves, the layout and the model's parameters. The bank code
 is trimmed in the highest setting at each corner. Powers are differential, from and into
 100 ohm.
 
@@ -180,6 +182,9 @@ is trimmed in the highest setting at each corner. Powers are differential, from 
 | supply current, idle, lowest setting (mA) | <= 40 at tt | 23.19 | | | | |
 | settling of M1's and the tank-side current after a code step, both ways (us) | <= 1 | 0.10 | 0.18 | 0.12 | 0.06 | 0.18 at ss_hot |
 | M1's lowest current through a code change (3-0, 0-3, 1-2, 2-1), of its final | >= 0.8 | 0.986 | 0.994 | 0.987 | 0.965 | 0.965 at ff_cold |
+| model Sdd21 against the circuit's at 2.44 GHz, worst of the four settings (dB) | <= 1 | 0.19 | 0.28 | 0.25 | 0.15 | 0.28 at ss_hot |
+| model two-tone IIP3 against the circuit's stepped-tone fit, highest and lowest setting (dB) | <= 1 | 0.67 | 0.69 | 0.62 | 0.59 | 0.69 at ss_hot |
+| model gain steps against 6.02 dB (dB) | <= 1 | 0.17 | 0.11 | 0.15 | 0.24 | 0.24 at ff_cold |
 
 Under mismatch at tt (16 fixed-seed samples) Sdd21 stays between 10.74 and 11.26 dB, |Sdc21|
 at least 35.9 dB under Sdd21 (the row asks 25 dB), the gain steps within 0.25 dB of 6.02 dB,
@@ -206,8 +211,25 @@ corners side by side from 22:59 UTC on 2026-12-25, on the extracted core:
 The -10 dBm maximum input is met in the lowest setting, where the AGC puts it, and in the two
 middle settings too, with 0.16 dB to spare in setting 2 at ss_cold.
 
-`signoff run signoff/lnad.toml` took 7.4 minutes on eight cores (the run above), and
-`signoff run signoff/lnad_core.toml` 23 s with 13 s for its slip.
+**Real-number model.** model/lnad_model.sv is Kelvane-D's memoryless complex-envelope model,
+differential in and out, with the gain code and the bank code as ports that may change while it
+runs: per setting and bank code a gain a1, a third-order term a3 held flat past its peak, and
+input-referred noise from `.noise`. The model bench (`model` in signoff/lnad.toml,
+kelvane.lnad_model) writes its parameters at each corner from the blocks simulated apart (the
+input pair's Gm and its steered fraction in each setting, simulated rather than set to n/8; the
+tank's impedance at each code; the followers' gain; the pair's and the followers' stepped
+tones), runs its two-tone bench in Icarus, and compares it with the whole extracted circuit in
+the rows above. The model reads IIP3 0.6 to 0.7 dB above the circuit in the highest setting;
+the design notes record what was tried.
+
+**Planted slips.** tests/faults/steering_b_on_c.patch ties group B's tank gates to group C's
+gate line in ip/lnad_input.sp and layout/lnad_half.py alike, so LVS still matches and setting 1
+gains 4.2 dB; row gain_step catches it at every corner (4.34 to 4.38 dB against 1, in the run
+above). signoff/lnad_core.toml's layout slip is caught by LVS.
+
+`signoff run signoff/lnad.toml` took 14.2 minutes on eight cores (the run above, with the model
+bench's four runs of about 9 minutes each started after the tone runs; they are now listed
+first), and `signoff run signoff/lnad_core.toml` 23 s with 13 s for its slip (2026-12-25).
 
 ## Sign-off
 
@@ -221,8 +243,7 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 is printed as missed and gates nothing, and the system item in `signoff/pending` is the
 project's own. `signoff/lnad.toml` holds Kelvane-D's rows, which are the project's own and have
 no locked file, on lna's corners and on the extracted core, and `signoff/lnad_core.toml` signs
-off its drawn core alone; both end SIGNOFF PASS. The parts of Kelvane-D not built yet (its
-model, a planted circuit slip and its datasheet section) stand in `signoff/pending`.
+off its drawn core alone; both end SIGNOFF PASS.
 
 ## Use
 
@@ -237,22 +258,22 @@ model, a planted circuit slip and its datasheet section) stand in `signoff/pendi
 | `make twotone` | two tones at 2.440 and 2.450 GHz at tt, on the extracted core |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml) |
 | `make picture` | doc/lna_core_layout.png and doc/lnad_core_layout.png from the GDS |
-| `make plots RUN="..."` | the datasheet's curves (doc/plots/) from the last `signoff run signoff/lna.toml`; RUN names that run (needs matplotlib) |
-| `make model-check` | the real-number model's self-checking bench in Icarus (part of `make test`) |
+| `make plots RUN="..."` | the datasheet's curves (doc/plots/) from the last `signoff run signoff/lna.toml`; RUN names that run |
+| `make model-check` | the real-number models' self-checking benches in Icarus, lna's and Kelvane-D's (part of `make test`) |
 | `make touchstone` | the S-parameters of the last sign-off runs, one file a corner (lna .s2p at the trimmed code, lnad .s4p a gain setting), into build/touchstone/ |
 | `make stage` | lna's input stage alone at ss_cold: compression against M1's current and switched aids (schematic) |
 | `make lnad` | Kelvane-D's benches at tt and their table (build/results_lnad_tt.md) |
 | `make lnad-table` | every Kelvane-D row at the four corners with its worst, from the last `signoff run signoff/lnad.toml` |
 | `make lnad-tones` | Kelvane-D's stepped tones in the middle gain settings at the four corners |
-| `make lnad-mode-plot BEFORE=... AFTER=... RUN="..."` | M1's current through a code change from two step-bench runs, doc/plots/lnad_mode_change.png (needs matplotlib) |
+| `make lnad-plots RUN="..."` | Kelvane-D's datasheet curves (doc/plots/lnad_*.png) from the last `signoff run signoff/lnad.toml`; RUN names that run |
+| `make lnad-mode-plot BEFORE=... AFTER=... RUN="..."` | M1's current through a code change from two step-bench runs, doc/plots/lnad_mode_change.png |
 | `make rows` | types out the finger rows of ip/ again from ip/rows.py |
 
 `make` and `make test` install the Python packages they need when one is missing (`make deps`), from
-requirements.txt: numpy, scikit-rf, pytest and klayout (the Python module that draws the core). CI
-(`.ci/run`) installs make, Icarus Verilog where it is missing and the packages of requirements.txt,
-and runs `make test`. It needs signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on
-the machine. `make plots` also needs matplotlib, which CI does not install since no test draws a
-plot. A whole run took 20.5 minutes on eight cores (`.ci/run` on a clean clone of 92c8721 with an
+requirements.txt: numpy, scikit-rf, pytest, klayout (the Python module that draws the core) and
+matplotlib (the datasheet plots, which a test draws). CI (`.ci/run`) installs make, Icarus
+Verilog where it is missing and the packages of requirements.txt, and runs `make test`. It needs
+signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machine. A whole run took 20.5 minutes on eight cores (`.ci/run` on a clean clone of 92c8721 with an
 empty HOME, 2026-12-25): lna's rows 526 s and its faults 171 s, lna_core's checks under a
 minute, Kelvane-D's rows 449 s, and lnad_core's checks and slip under a minute.
 
@@ -261,10 +282,10 @@ minute, Kelvane-D's rows 449 s, and lnad_core's checks and slip under a minute.
 | folder | contents |
 |---|---|
 | ip/ | one hand-written subcircuit a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_core, lna_coil (with the off-core coils and routes), lna, and Kelvane-D's lnad_input, lnad_bias, lnad_tank, lnad_buffer, lnad_core, lnad; the finger rows in *_rows.sp are generated by ip/rows.py, and say so |
-| model/ | lna_model.sv, the real-number SystemVerilog model, its two-tone bench and its self-checking bench |
+| model/ | lna_model.sv and lnad_model.sv, the real-number SystemVerilog models, each with its two-tone bench and its self-checking bench |
 | layout/ | draw.py, the drawing primitives; lna_core.py and lnad_core.py, the klayout.db scripts that draw the cores, lnad_core's half (lnad_half.py) and tank (lnad_tank.py); core_png.py, the pictures |
-| benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_*, the crossings configuration, and Kelvane-D's decks lnad_* on their own fixture |
-| kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model bench (kelvane.model), the datasheet plots (kelvane.plots), mixed-mode S-parameters and gain steps (kelvane.mixedmode, kelvane.lnad_sp), the step bench's settling (kelvane.step), the stage bench (kelvane.stage) and the Touchstone files (kelvane.touchstone) |
+| benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_*, the crossings configuration, and Kelvane-D's decks lnad_* on their own fixture, its model bench's block decks lnad_model_* among them |
+| kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model benches (kelvane.model, kelvane.lnad_model), the datasheet plots (kelvane.plots), mixed-mode S-parameters and gain steps (kelvane.mixedmode, kelvane.lnad_sp), the step bench's settling (kelvane.step), the stage bench (kelvane.stage) and the Touchstone files (kelvane.touchstone) |
 | tests/ | pytest tests; tests/cases/ holds the decks they run, tests/faults/ the planted slips |
 | signoff/ | the sign-off configurations (lna.toml, lna_core.toml, lnad.toml, lnad_core.toml), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review table (design_review.rst) |

@@ -381,3 +381,36 @@ The figures here are from the core extracted from layout/lnad_core.py as it then
 - **Two drawing slips in the assembly, both caught by DRC.** The bank bits' via stacks came
   0.1 um from the tank's VSS bar on met3, and the decode's VDD pad gave a met5 strip 1.5 um wide
   against the 1.6 um minimum. Fix: the vias moved 1.4 um down, and the pad is 1.6 um square.
+
+## Kelvane-D: the model
+
+The figures here are from the model bench (`kelvane.lnad_model`, bench `model` in
+signoff/lnad.toml) run alone with `signoff sim` on 2026-12-26 at the corner each entry names,
+on the schematic blocks with the extracted wiring of their own nets and the extracted core as
+the reference.
+
+- **The blocks' IIP3 reads 0.6 to 0.7 dB above the circuit's in the highest setting.** The
+  model's two-tone IIP3 read +0.14 dBm at tt against the circuit's stepped-tone -0.53 dBm
+  (ss_hot -0.39 against -1.08, ss_cold -1.83 against -2.45, ff_cold +0.58 against -0.01), and
+  in the lowest setting 0.2 to 0.5 dB above it. Splitting the circuit's stepped tone at TANKP
+  and TANKN (a copy of lnad_tone_high writing the tank's voltages, tt) put most of it in the
+  pair: EMF to tank compresses with |c| = 0.670 V^-2 in the circuit against 0.564 for the
+  pair's block times the drain impedance (0.74 dB of IIP3), while the followers compress 3.5 %
+  more at the top step (gain 0.569 against 0.590). Three things were tried and changed little:
+  driving the tank and the followers together with the pair's current instead of the followers
+  from an ideal source (0.11 dB), giving the pair's deck the wiring of VB, VC and the gate
+  lines as well (0.000 dB), and the whole circuit on the schematic, which reads 3.22 dBm in
+  the lowest setting against the blocks' 3.38 and the extracted core's 3.00, so about half of
+  the lowest setting's gap comes with the extraction and half with the circuit around the
+  pair. Left as it is: the row asks for 1 dB and the worst is 0.69 dB at ss_hot; the model is
+  optimistic by that much, and the datasheet says so beside its parameters.
+- **Icarus 13 reads `$isunknown({g, b})` as 1 with both codes known.** The first cut of
+  lnad_model.sv tested the two codes as one concatenation, so every sample came out invalid.
+  Fix: each code is tested alone (the model's comment says why), and the check bench holds an
+  X on g for a sample and sees valid come back.
+- **Four follower runs cost three minutes a corner.** The first cut ran the followers' stepped
+  tone once for each setting, at the tank amplitudes of that setting (45 s each at tt). The
+  lower settings' amplitudes lie inside the highest setting's, 6, 12 and 18 dB down, and below
+  its lowest step the followers are linear. Fix: one run at the highest setting's amplitudes,
+  read at each setting's by interpolation on log amplitude; against the four runs, the
+  interpolated gains agreed within 0.03 % and the fitted IIP3 within 0.015 dB at tt.
