@@ -399,5 +399,7 @@ signoff/lnad.toml`` at the four corners and 16 mismatch samples at tt, started a
        tone_low run 224 s, a step run 224 s, an sp run 18 s at tt, lnad_core's checks 23 s
      - the whole ``signoff run signoff/lnad.toml`` took 7.4 minutes on 8 cores; ``.ci/run`` on a clean clone
        with an empty HOME 20.5 minutes (2026-12-25), lnad's rows 449 s and lnad_core's checks
-       and slip under a minute of it
+       and slip under a minute of it. With Kelvane-D's model bench added (four runs of about
+       9 minutes, listed first), ``.ci/run`` on a clean clone of 1a68c84 took 26.3 minutes
+       (2026-12-26), lnad's rows 679 s
      - fixed

@@ -227,9 +227,10 @@ gate line in ip/lnad_input.sp and layout/lnad_half.py alike, so LVS still matche
 gains 4.2 dB; row gain_step catches it at every corner (4.34 to 4.38 dB against 1, in the run
 above). signoff/lnad_core.toml's layout slip is caught by LVS.
 
-`signoff run signoff/lnad.toml` took 14.2 minutes on eight cores (the run above, with the model
-bench's four runs of about 9 minutes each started after the tone runs; they are now listed
-first), and `signoff run signoff/lnad_core.toml` 23 s with 13 s for its slip (2026-12-25).
+`signoff run signoff/lnad.toml` took 14.2 minutes on eight cores in the run above, where the
+model bench's four runs (about 9 minutes each) were queued behind the tone and step runs. With
+the model rows listed first, those runs start first, and Kelvane-D's rows took 679 s and its slip
+26 s in the CI run below. `signoff run signoff/lnad_core.toml` takes about 30 s with its slip.
 
 ## Sign-off
 
@@ -273,9 +274,12 @@ off its drawn core alone; both end SIGNOFF PASS.
 requirements.txt: numpy, scikit-rf, pytest, klayout (the Python module that draws the core) and
 matplotlib (the datasheet plots, which a test draws). CI (`.ci/run`) installs make, Icarus
 Verilog where it is missing and the packages of requirements.txt, and runs `make test`. It needs
-signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machine. A whole run took 20.5 minutes on eight cores (`.ci/run` on a clean clone of 92c8721 with an
-empty HOME, 2026-12-25): lna's rows 526 s and its faults 171 s, lna_core's checks under a
-minute, Kelvane-D's rows 449 s, and lnad_core's checks and slip under a minute.
+signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machine. A whole run
+took 26.3 minutes on eight cores (`.ci/run` on a clean clone of 1a68c84 with an empty HOME,
+2026-12-26, 253 tests and all four configurations SIGNOFF PASS): the tests 87 s, lna's rows
+540 s and its faults 175 s, lna_core's checks under a minute, Kelvane-D's rows 679 s (its model
+bench's four runs about 9 minutes each, side by side) and its slip 26 s, and lnad_core's checks
+and slip under a minute. The run before it, with the model rows last, took 30.1 minutes.
 
 ## Layout of the repository
 
