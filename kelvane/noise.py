@@ -96,11 +96,15 @@ def compute(frequency, output_name="v(port2)", resistance=RESISTANCE):
                                          output_name)))]
 
 
-if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="kelvane.noise")
+def options(parser):
+    # the noise bench's post-line options
     parser.add_argument("--f0", type=float, default=FREQUENCY)
     parser.add_argument("--output", default="v(port2)")
     parser.add_argument("--resistance", type=float, default=RESISTANCE)
-    arguments = parser.parse_args()
+    return parser
+
+
+if __name__ == "__main__":
+    arguments = options(argparse.ArgumentParser(prog="kelvane.noise")).parse_args()
     post.main("kelvane.noise",
               lambda: compute(arguments.f0, arguments.output, arguments.resistance))

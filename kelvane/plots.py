@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from kelvane import func, lnad_func, lnad_sp, mixedmode, noise, post, sparams, tone, waveform
+from kelvane import func, lnad_func, lnad_sp, mixedmode, noise, post, sparams, step, tone, waveform
 from kelvane.rawfile import RawError
 from kelvane.sp import pair
 
@@ -93,6 +93,18 @@ def post_line(config_path, name, module):
     if words[:3] != ["python3", "-m", module]:
         raise ValueError(f"{config_path}: {name} post line is not {module}: {words[:3]}")
     return words[3:], benches[0]["post"]
+
+
+def post_options(config_path, name, module, declare):
+    # a bench's post line read with its module's own options (declare adds them), so that
+    # a line the module would refuse is refused here too
+    words, line = post_line(config_path, name, module)
+    parser = declare(argparse.ArgumentParser(add_help=False, exit_on_error=False,
+                                             allow_abbrev=False))
+    try:
+        return parser.parse_args(words)
+    except (argparse.ArgumentError, SystemExit):
+        raise ValueError(f"{config_path}: unparsed {name} post line {line!r}") from None
 
 
 def ladder(config_path, name="tone", differential=False):
@@ -429,15 +441,7 @@ class Window:
 def mode_timing(config_path):
     # the step bench's post line: python3 -m kelvane.step --steps T1 T2 --hold H --final F ...
     # and the mode_dip row's limit, so that the plot shows what the row judges
-    words, line = post_line(config_path, "step", "kelvane.step")
-    parser = argparse.ArgumentParser(add_help=False, exit_on_error=False, allow_abbrev=False)
-    parser.add_argument("--steps", type=float, nargs=2, required=True)
-    parser.add_argument("--hold", type=float, required=True)
-    parser.add_argument("--final", type=float, required=True)
-    try:
-        options, _ = parser.parse_known_args(words)
-    except (argparse.ArgumentError, SystemExit):
-        raise ValueError(f"{config_path}: unparsed step post line {line!r}") from None
+    options = post_options(config_path, "step", "kelvane.step", step.options)
     if not 0 < options.final <= options.hold:
         raise ValueError(f"{config_path}: final window {options.final:.6g} s is not within the "
                          f"hold of {options.hold:.6g} s")
@@ -631,29 +635,13 @@ class LnadRun:
 def noise_options(config_path):
     # the noise bench's post line: python3 -m kelvane.noise --output V --resistance R,
     # read with kelvane.noise's options and defaults
-    words, line = post_line(config_path, "noise", "kelvane.noise")
-    parser = argparse.ArgumentParser(add_help=False, exit_on_error=False, allow_abbrev=False)
-    parser.add_argument("--f0", type=float, default=noise.FREQUENCY)
-    parser.add_argument("--output", default="v(port2)")
-    parser.add_argument("--resistance", type=float, default=noise.RESISTANCE)
-    try:
-        options = parser.parse_args(words)
-    except (argparse.ArgumentError, SystemExit):
-        raise ValueError(f"{config_path}: unparsed noise post line {line!r}") from None
+    options = post_options(config_path, "noise", "kelvane.noise", noise.options)
     return {"output": options.output, "resistance": options.resistance}
 
 
 def step_tones(config_path):
     # the step bench's tone windows: --f0, --tone-delay and --tone-length of its post line
-    words, line = post_line(config_path, "step", "kelvane.step")
-    parser = argparse.ArgumentParser(add_help=False, exit_on_error=False, allow_abbrev=False)
-    parser.add_argument("--f0", type=float, required=True)
-    parser.add_argument("--tone-delay", type=float, required=True)
-    parser.add_argument("--tone-length", type=float, required=True)
-    try:
-        options, _ = parser.parse_known_args(words)
-    except (argparse.ArgumentError, SystemExit):
-        raise ValueError(f"{config_path}: unparsed step post line {line!r}") from None
+    options = post_options(config_path, "step", "kelvane.step", step.options)
     if not (options.tone_delay > 0 and options.tone_length > 0):
         raise ValueError(f"{config_path}: the step bench's tone delay and length must be "
                          f"positive")

@@ -130,8 +130,8 @@ def compute(arguments):
     ]
 
 
-if __name__ == "__main__":
-    parser = argparse.ArgumentParser(prog="kelvane.step")
+def options(parser):
+    # the step bench's post-line options, as its deck sets the changes and the tone windows
     parser.add_argument("--f0", type=float, required=True)
     parser.add_argument("--steps", type=float, nargs=2, required=True, metavar=("T1", "T2"),
                         help="the code falls 3 to 0 at T1 and rises 0 to 3 at T2")
@@ -144,5 +144,9 @@ if __name__ == "__main__":
     parser.add_argument("--final", type=float, required=True)
     parser.add_argument("--bin", type=float, required=True)
     parser.add_argument("--tolerance", type=float, default=0.02)
-    arguments = parser.parse_args()
+    return parser
+
+
+if __name__ == "__main__":
+    arguments = options(argparse.ArgumentParser(prog="kelvane.step")).parse_args()
     post.main("kelvane.step", lambda: compute(arguments))
