@@ -8,7 +8,7 @@ Kelvane block bench: the input stage alone, its compression against current and 
 *   VSS or from G to SRC, a DC-blocking MIM, a res_high_po and an nfet switch. A branch left
 *   out is cut from its node by a 1 Tohm ideal resistor, so the base case is lna's stage.
 * Each configuration runs an operating point, an AC point at 2.44 GHz and the tone bench's
-* stepped single tone (benches/ladder.sp, 1 dB a step, 10 ps at most) from its row's first
+* stepped single tone (benches/ladder.sp, 1 dB a step, 15 ps at most) from its row's first
 * to its last step, and writes stage_op_K.raw, stage_ac_K.raw and stage_tone_K.raw.
 * kelvane.stage prints for each: the stage current (M1 and M2) and the supply current with
 * the bias block, M1's V_DS, Gm = |I_d/EMF| and its change from the base case (row 0), S11,
@@ -164,10 +164,10 @@ while k < nc
   write stage_ac_{$kk}.raw v(port1) i(vd)
 
 * STEPPED TONE, from the step ps to the step pe; ladder.sp starts at 20.082 ns and
-* steps every 30 cycles
+* steps every 20 cycles
   if pe >= ps
-    let tstop = 20.082e-9 + (pe - ps + 1)*30/2.44e9
-    tran 2p $&tstop 0 10p
+    let tstop = 20.082e-9 + (pe - ps + 1)*20/2.44e9
+    tran 2p $&tstop 0 15p
     write stage_tone_{$kk}.raw v(emf) i(vd)
   end
   setplot const

@@ -14,8 +14,9 @@ vemfp emfp 0 0
 vemfn emfn 0 0
 
 * STEPS: up to 500 ps, as func while idle; 10 ns past func's idle window (700-800 ns,
-* where the gate's RC from VB has settled) so the window lies inside
-.option trtol=1 reltol=1e-4
+* where the gate's RC from VB has settled) so the window lies inside. KLU: the sparse
+* solver's figures in less time; this deck runs no .noise
+.option trtol=1 reltol=1e-4 klu
 
 .control
 tran 5p 0.81u 0 500p

@@ -8,7 +8,8 @@ bdrivep drivep 0 V = {vdd} + 0.5*v(env)*sin(2*pi*2.44e9*time)
 vinn inn driven dc 0
 bdriven driven 0 V = {vdd} - 0.5*v(env)*sin(2*pi*2.44e9*time)
 
-.option reltol=1e-4
+* KLU: the sparse solver's figures in less time; this deck runs no .noise
+.option reltol=1e-4 klu
 .control
 tran 2p 300n 0 10p
 write buffer_tone.raw v(inp) v(inn) v(port3) v(port4)

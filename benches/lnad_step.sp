@@ -19,12 +19,13 @@ bg0 g0s 0 V = v(vdd_s) * (1 - edge(time, t1) + edge(time, t2) - edge(time, t4) +
 bemfp emfp 0 V = window(time) * amp * sin(2*pi*f0*time)
 bemfn emfn 0 V = -v(emfp)
 
-* STEPS: up to 500 ps outside the tone windows; 0.4 us after t5 and 10 ns past, so the
-* last final window lies inside
-.option trtol=1 reltol=1e-4
+* STEPS: up to 1 ns outside the tone windows (the same figures as at 500 ps); 0.4 us
+* after t5 and 10 ns past, so the last final window lies inside. KLU: the sparse
+* solver's figures in less time; this deck runs no .noise
+.option trtol=1 reltol=1e-4 klu
 
 .control
-tran 5p 5.21u 0 500p
+tran 5p 5.21u 0 1n
 * M1'S CURRENT AND THE TANK-SIDE CASCODE CURRENT: the source and drain coils of both halves
 let im1 = i(l.xdut.xsrcp.xls.l1) + i(l.xdut.xsrcn.xls.l1)
 let itank = i(l.xdut.xdrainp.xld.l1) + i(l.xdut.xdrainn.xld.l1)

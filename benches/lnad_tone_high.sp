@@ -11,9 +11,10 @@ eg1 g1s 0 vdd_s 0 1
 .param pstart=-36
 .include lnad_ladder.sp
 
-.option reltol=1e-4
+* KLU: the sparse solver's figures in less time; this deck runs no .noise
+.option reltol=1e-4 klu
 .control
-tran 2p 250n 0 10p
+tran 2p 250n 0 15p
 write tone.raw v(emfp) v(emfn) v(port3) v(port4)
 .endc
 .end

@@ -11,7 +11,8 @@ eg1 g1s 0 vdd_s 0 1
 .param pstart=-32
 .include lnad_ladder.sp
 
-.option reltol=1e-4
+* KLU: the sparse solver's figures in less time; this deck runs no .noise
+.option reltol=1e-4 klu
 .control
 alter eg0 gain = 0
 alter eg1 gain = 0

@@ -13,7 +13,8 @@ eg1 g1s 0 vdd_s 0 1
 .param pstart=-36
 .include lnad_ladder.sp
 
-.option reltol=1e-4
+* KLU: the sparse solver's figures in less time; this deck runs no .noise
+.option reltol=1e-4 klu
 .control
 let g1 = floor(setting/2)
 let g0 = setting - 2*g1

@@ -44,7 +44,7 @@ noise v(sense) vtrim lin 1 2.44e9 2.44e9
 write input_noise.raw onoise_spectrum
 
 * STEPPED TONE, the ladder of the tone bench
-tran 2p 414n 0 10p
+tran 2p 283n 0 15p
 write input_tone.raw v(emf) i(vd)
 .endc
 .end

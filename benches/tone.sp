@@ -6,9 +6,10 @@ iref 0 iref 390u
 
 .include ladder.sp
 
-.option reltol=1e-4
+* KLU: the sparse solver's figures in less time; this deck runs no .noise
+.option reltol=1e-4 klu
 .control
-tran 2p 414n 0 10p
+tran 2p 283n 0 15p
 write tone.raw v(emf) v(port2)
 .endc
 .end
