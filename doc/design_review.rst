@@ -401,5 +401,7 @@ signoff/lnad.toml`` at the four corners and 16 mismatch samples at tt, started a
        with an empty HOME 20.5 minutes (2026-12-25), lnad's rows 449 s and lnad_core's checks
        and slip under a minute of it. With Kelvane-D's model bench added (four runs of about
        9 minutes, listed first), ``.ci/run`` on a clean clone of 1a68c84 took 26.3 minutes
-       (2026-12-26), lnad's rows 679 s
+       (2026-12-26), lnad's rows 679 s. With the transients shortened for two cores (design
+       notes, CI on two cores), ``.ci/run`` on a clean clone of 2e7042c took 20.7 minutes on 8
+       cores and 66.0 minutes pinned to two (2026-12-26), lnad's rows 610 s and 2364 s
      - fixed

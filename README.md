@@ -52,6 +52,9 @@ Figures from the extracted core (Magic, capacitance only) between the off-core c
 and 16 mismatch samples at tt; SIGNOFF PASS), tabled by `make table`, which picks each row's
 worst corner. The bank code is trimmed at each corner before every RF bench. The model rows
 compare the real-number model, built from the schematic blocks, with the extracted circuit.
+The transient benches were shortened after that run, for CI on two cores; in the
+`.ci/run` of 2026-12-26 on 2e7042c no figure of this table moved by more than 0.06 dB against
+it, and the AC and noise figures not at all (doc/design-notes.md, CI on two cores).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|---|
@@ -154,8 +157,11 @@ PHY, receiver specifications: minimum input level -76 dBm at 11 Mbit/s, maximum 
 extracted core (Magic, capacitance only) between the off-core coils. They come from
 `signoff run signoff/lnad.toml`, started at 01:02 UTC on 2026-12-26 (the whole run: four corners,
 16 mismatch samples at tt, the model bench and the planted slip, SIGNOFF PASS), and
-`make lnad-table` tabled them. doc/datasheet.md has Kelvane-D's own section: pins, the gain-code
-table, these figures, the curves, the layout and the model's parameters. The bank code
+`make lnad-table` tabled them. The transient benches were shortened after that run, for CI on
+two cores; in the `.ci/run` of 2026-12-26 on 2e7042c no figure of this table moved by more than
+0.06 dB against it, and the AC and noise figures not at all (doc/design-notes.md, CI on two
+cores). doc/datasheet.md has Kelvane-D's own section: pins, the gain-code table, these figures,
+the curves, the layout and the model's parameters. The bank code
 is trimmed in the highest setting at each corner. Powers are differential, from and into
 100 ohm.
 
@@ -274,12 +280,23 @@ off its drawn core alone; both end SIGNOFF PASS.
 requirements.txt: numpy, scikit-rf, pytest, klayout (the Python module that draws the core) and
 matplotlib (the datasheet plots, which a test draws). CI (`.ci/run`) installs make, Icarus
 Verilog where it is missing and the packages of requirements.txt, and runs `make test`. It needs
-signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machine. A whole run
-took 26.3 minutes on eight cores (`.ci/run` on a clean clone of 1a68c84 with an empty HOME,
-2026-12-26, 253 tests and all four configurations SIGNOFF PASS): the tests 87 s, lna's rows
-540 s and its faults 175 s, lna_core's checks under a minute, Kelvane-D's rows 679 s (its model
-bench's four runs about 9 minutes each, side by side) and its slip 26 s, and lnad_core's checks
-and slip under a minute. The run before it, with the model rows last, took 30.1 minutes.
+signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machine.
+
+A machine that runs CI may have two cores, and CI's limit is 120 minutes, so the two-core run is
+kept under 90. Both runs below are `.ci/run` on a clean clone of 2e7042c with an empty HOME on
+2026-12-26, each with 253 tests passed and all four configurations SIGNOFF PASS, with the same
+figures:
+
+| run | whole | tests | lna's rows | lna's slips | Kelvane-D's rows | Kelvane-D's slip |
+|---|---|---|---|---|---|---|
+| eight cores | 20.7 min | 111 s | 302 s | 112 s | 610 s | 26 s |
+| pinned to two cores (`taskset -c 0,1 bash .ci/run`, so signoff runs two workers) | 66.0 min | 99 s | 998 s | 356 s | 2364 s | 44 s |
+
+lna_core's and lnad_core's checks with their slips take under a minute each. In the two-core run
+Kelvane-D's model bench took about 9 minutes a corner, most of it the whole circuit's stepped
+tones and the input pair's block tone. Before the transients were shortened, the two-core run took
+125.5 minutes on 00ea162 (with other runs on the remaining six cores); doc/design-notes.md (CI on
+two cores) gives what was shortened and every row's figure before and after.
 
 ## Layout of the repository
 

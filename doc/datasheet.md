@@ -9,10 +9,14 @@ at the end.
 Every figure of lna below comes from the core extracted from its drawing (Magic, capacitance
 only) between the off-core coils and the route estimates of ip/lna.sp, from
 `signoff run signoff/lna.toml` started at 12:26 UTC on 2026-12-25 (SIGNOFF PASS), unless a table
-names another run. Noise figures come from ngspice's `.noise` analysis at 2.44 GHz, referred to a
-290 K source. The model's figures come from the real-number model, whose parameters the model
-bench takes from the schematic blocks (each with the extracted wiring of its own nets). The
-worst column is picked by kelvane.corners through `make table`.
+names another run. The transient benches were shortened after that run, for CI on two cores; in
+the `.ci/run` of 2026-12-26 on 2e7042c no figure of lna's tables in dB or dBm moved by more than
+0.06 dB against it, the model's abs(a3) by at most 0.6 % and its phase by at most 1.2 degrees,
+and the AC and noise figures not at all (doc/design-notes.md, CI on two cores). Noise figures
+come from ngspice's `.noise` analysis at 2.44 GHz, referred to a 290 K source. The model's
+figures come from the real-number model, whose parameters the model bench takes from the
+schematic blocks (each with the extracted wiring of its own nets). The worst column is picked by
+kelvane.corners through `make table`.
 
 ## Pins
 
@@ -233,7 +237,10 @@ in the highest setting at start-up and kept.
 Every figure in this section comes from the core extracted from its drawing
 (layout/lnad_core.py; Magic, capacitance only) between the off-core coils and route estimates
 of ip/lnad.sp, from `signoff run signoff/lnad.toml` started at 01:02 UTC on 2026-12-26
-(SIGNOFF PASS, 14.2 minutes on eight cores), unless a paragraph names another run. The model's
+(SIGNOFF PASS, 14.2 minutes on eight cores), unless a paragraph names another run. The
+transient benches were shortened after that run, for CI on two cores; in the `.ci/run` of
+2026-12-26 on 2e7042c no figure of this section moved by more than 0.06 dB against it, and the
+AC and noise figures not at all (doc/design-notes.md, CI on two cores). The model's
 figures come from model/lnad_model.sv, whose parameters that run's model bench took from the
 schematic blocks. Powers are differential, from and into 100 ohm; the rows are the project's
 own, in signoff/lnad.toml.

@@ -414,3 +414,106 @@ the reference.
   its lowest step the followers are linear. Fix: one run at the highest setting's amplitudes,
   read at each setting's by interpolation on log amplitude; against the four runs, the
   interpolated gains agreed within 0.03 % and the fitted IIP3 within 0.015 dB at tt.
+
+## CI on two cores
+
+A machine that runs CI may have two cores. `.ci/run` on a clean clone of 00ea162, pinned to two
+(`taskset -c 0,1`, so signoff runs two workers), took 125.5 minutes (2026-12-26, every
+configuration SIGNOFF PASS, other runs on the remaining six cores), past CI's limit of 120. The
+eight-core run's folders put the time in the transients: Kelvane-D's model bench about 45 CPU
+minutes (most of it the whole circuit's reference tones), lna's tone 30, Kelvane-D's tone_low 23,
+tone_high 18 and step 16.5, lna's func 12.6. We shortened each transient where its figures hold,
+first at tt with `signoff sim` on the extracted cores (runs timed with /usr/bin/time in CPU
+seconds, other runs sharing the machine, 2026-12-26), then over every corner and sample in the
+runs tabled below. No row,
+corner, sample or fault was dropped and no limit moved.
+
+- **lna's stepped tone spent 30 cycles a step.** Reading the previous run's own waveforms over
+  shorter windows inside each step (8 cycles to settle and 12 read) moved IIP3 by at most
+  0.01 dB at the four corners. A real run at 20 cycles a step, 8 to settle, as Kelvane-D's
+  ladders are, moved IIP3 0.019 dB and P1dB 0.032 dB at tt, in 0.68 of the time; at 16 cycles
+  P1dB moved 0.048 dB, and at 4 cycles to settle IIP3 moved up to 0.07 dB, so neither was
+  taken. Fix: benches/ladder.sp steps every 20 cycles, for the tone bench and the model bench's
+  block decks alike. The stage bench (`make stage`) follows it; run again on 2026-12-26 it gave
+  every entry of the table in "Kelvane-D: the lowest setting's linearity" within 0.1 dB.
+- **Every stepped tone stepped at 10 ps, 41 points a cycle.** At 20 ps lna's P1dB moved
+  0.08 dB and Kelvane-D's highest-setting IIP3 0.11 dB at tt, too much. At 15 ps lna's tone took
+  0.72 of its time and Kelvane-D's highest setting 0.52, within 0.06 dB over the corners. The
+  same step failed Kelvane-D's lower settings, whose outputs are 6 to 18 dB smaller: the lowest
+  setting's fit found no step within 0.01 dB of a1 at ss_cold, so tone_low and the model bench
+  failed there, its IIP3 read 0.41 dB high at ff_cold, and the model's block tones moved 0.13
+  to 0.24 dB. Fix: 15 ps in lna's tone decks and in Kelvane-D's highest setting only; the lower
+  settings' decks and Kelvane-D's block decks stay at 10 ps.
+- **ngspice used its sparse solver.** With `.option klu` the transients gave the same figures to
+  the printed digits in 0.82 (lna's tone) and 0.89 (Kelvane-D's tone_high) of the time. Every
+  transient deck without a .noise takes KLU; the decks with one keep the sparse solver, since
+  KLU breaks .noise here.
+- **The func benches spent most of their steps in the tone.** lna's func ran its idle part at
+  100 ps and an 80 ns tone, Kelvane-D's a 50 ns tone. Fix: lna's idle part at up to 500 ps, as
+  Kelvane-D's, and both tones 25 ns long, read over 830 to 845 ns (36 cycles): the gains moved
+  by at most 0.001 dB at tt and the idle currents not at all, in 4880 time points instead of
+  17643 (lna) and 6294 instead of 9150 (Kelvane-D).
+- **The two-tone bench read two periods of the 10 MHz difference.** The previous run's own
+  waveforms read over one period (50 to 150 ns) gave the same intercept within 0.0013 dB at
+  every corner. Fix: the run ends at 150 ns.
+- **The step bench idled at 500 ps.** At 1 ns with KLU every figure of the step bench stayed to
+  the printed digits at tt, in 0.80 of KLU's time at 500 ps. A tone window of 25 ns instead of
+  50 ns moved both gains by 0.10 dB (the tone's start weighs more in a shorter window), so the
+  windows stay 50 ns.
+- **A reference ladder cut short made the planted stopper slip fail for the wrong reason.** The
+  model benches' reference tones were cut to two steps past the last step that the intercept
+  reads at any corner (30 of lna's 32 steps), with a check that failed the bench when the fit
+  reached the cut. In the stopper slip's copy the gain is lower and 30 steps lie within 1 dB,
+  so the copy failed on the check, not on model_gain. Fix: the references run the rows' whole
+  ladders, which end one to six steps past the first step 1 dB from a1 at the four corners, so
+  the cut saved little. With them the slip's copy reads model_gain -0.51 dB at tt and -1.11 dB
+  at ss_hot (`signoff sim signoff/lna.toml model` on a patched copy, 2026-12-26).
+
+Each planted slip is caught by the shortest bench that can catch it: the stopper slip must move a
+model figure, so it stays on model_gain; the bank switch slip on blk_tank (AC only); Kelvane-D's
+steering slip on sp's gain_step; both layout slips on LVS.
+
+The figures before and after, each row's worst over its corners and samples and its largest
+change at any one corner or sample, in dB, dBm or the row's unit. Before: `signoff run
+signoff/lna.toml --only spec` and the same on signoff/lnad.toml, on a clone of 00ea162, started
+at 06:26 UTC on 2026-12-26 (six workers). After: `.ci/run` on a clean clone of 2e7042c with an
+empty HOME, started at 07:37 UTC on 2026-12-26 (eight cores, every configuration SIGNOFF PASS).
+
+| product | row | limit | before, worst | after, worst | largest change |
+|---|---|---|---|---|---|
+| lna | iip3 | >= -10 dBm | -4.511 (ss_cold) | -4.500 (ss_cold) | -0.031 (ff_cold) |
+| lna | p1db | >= -22 dBm | -14.466 (ss_cold) | -14.429 (ss_cold) | +0.037 (ss_cold) |
+| lna | iip3_mismatch | >= -10 dBm | -2.947 (sample 3) | -2.963 (sample 3) | -0.051 (sample 4) |
+| lna | iip3_stretch | stretch >= -5 dBm | -4.511 (ss_cold) | -4.500 (ss_cold) | -0.031 (ff_cold) |
+| lna | iip3_2tone | >= -10 dBm | -4.509 (ss_cold) | -4.508 (ss_cold) | +0.001 (ss_hot) |
+| lna | func_tt | >= 8 dB | 10.906 (tt) | 10.907 (tt) | +0.001 (tt) |
+| lna | func | >= 8 dB | 9.264 (ss_hot) | 9.263 (ss_hot) | -0.002 (ff_cold) |
+| lna | idd, idd_mismatch | <= 14 mA | 12.06 (tt), 12.84 (sample 16) | the same | 0.000 |
+| lna | model_iip3 | <= 1 dB | 0.196 (ss_cold) | 0.209 (ss_cold) | +0.021 (ff_cold) |
+| Kelvane-D | iip3_high | >= -7 dBm | -2.464 (ss_cold) | -2.409 (ss_cold) | +0.055 (ss_cold) |
+| Kelvane-D | p1db_low | >= -10 dBm | -8.985 (ss_cold) | the same | 0.000 |
+| Kelvane-D | iip3_low | >= 0 dBm | 0.788 (ss_cold) | the same | 0.000 |
+| Kelvane-D | func_tt | >= 9 dB | 11.159 (tt) | 11.158 (tt) | -0.000 (tt) |
+| Kelvane-D | func | >= 9 dB | 9.550 (ss_hot) | 9.550 (ss_hot) | -0.002 (ff_cold) |
+| Kelvane-D | idd, idd_low | <= 26, <= 40 mA | 23.14, 23.19 (tt) | the same | 0.000 |
+| Kelvane-D | idd_mismatch | <= 26 mA | 24.14 (sample 16) | the same | 0.000 |
+| Kelvane-D | settle_down, settle_up | <= 1 us | 0.18, 0.16 us (ss_hot) | the same | 0.000 |
+| Kelvane-D | mode_dip | >= 0.8 | 0.965 (ff_cold) | the same | 0.000 |
+| Kelvane-D | model_iip3 | <= 1 dB | 0.692 (ss_hot) | 0.700 (tt) | -0.055 (ss_cold) |
+
+The rows that come from AC and noise analyses, none of which changed, read the same to the
+printed digits at every corner and sample: lna's s21, s11, nf, k, delta, s21_ceiling, bank_step,
+s21_mismatch, model_s21, model_gain and nf_stretch, and Kelvane-D's sdd21, sdd21_ceiling, sdd11,
+gain_step, mode_rejection_drawn, k_dd, delta_dd, k_cc, delta_cc, nf, sdd21_mismatch,
+mode_rejection, gain_step_mismatch, model_sdd21, model_steps and its three stretch rows. Of the figures
+that the benches print beside their rows, the stepped tones' small-signal gain a1 moved by at most
+0.025 dB, Kelvane-D's highest-setting P1dB by 0.022 dB, the model blocks' IIP3 by 0.024 dB, and
+the step bench's currents, settling times, dips and gains by at most 0.01 % and 0.0002 dB.
+
+Measured on clean clones of 2e7042c with an empty HOME on 2026-12-26, with the same figures in
+both: `.ci/run` took 20.7 minutes on eight cores and 66.0 minutes pinned to two (`taskset -c
+0,1`, no other simulation running), against 125.5 minutes on two cores before (with other runs on
+the other six cores then). On two cores lna's rows took 998 s (2535 s before), its slips 356 s
+(713 s) and Kelvane-D's rows 2364 s (4026 s). Kelvane-D's model bench is now the longest item,
+about 9 minutes a corner: the input pair's block tone 165 s and the whole circuit's tones 129 s
+(highest setting) and 178 s (lowest) at ss_cold. The README tables both runs.
