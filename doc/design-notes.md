@@ -435,7 +435,8 @@ corner, sample or fault was dropped and no limit moved.
   P1dB moved 0.048 dB, and at 4 cycles to settle IIP3 moved up to 0.07 dB, so neither was
   taken. Fix: benches/ladder.sp steps every 20 cycles, for the tone bench and the model bench's
   block decks alike. The stage bench (`make stage`) follows it; run again on 2026-12-26 it gave
-  every entry of the table in "Kelvane-D: the lowest setting's linearity" within 0.1 dB.
+  every entry of the table in "Kelvane-D: the lowest setting's linearity" equal to its printed
+  tenth of a dB or one tenth from it.
 - **Every stepped tone stepped at 10 ps, 41 points a cycle.** At 20 ps lna's P1dB moved
   0.08 dB and Kelvane-D's highest-setting IIP3 0.11 dB at tt, too much. At 15 ps lna's tone took
   0.72 of its time and Kelvane-D's highest setting 0.52, within 0.06 dB over the corners. The
