@@ -19,9 +19,9 @@ bg0 g0s 0 V = v(vdd_s) * (1 - edge(time, t1) + edge(time, t2) - edge(time, t4) +
 bemfp emfp 0 V = window(time) * amp * sin(2*pi*f0*time)
 bemfn emfn 0 V = -v(emfp)
 
-* STEPS: up to 1 ns outside the tone windows (the same figures as at 500 ps); 0.4 us
-* after t5 and 10 ns past, so the last final window lies inside. KLU: the sparse
-* solver's figures in less time; this deck runs no .noise
+* STEPS: up to 1 ns outside the tone windows (the figures of 500 ps and the sparse solver
+* within 0.0001 of a dip and 0.0002 dB); 0.4 us after t5 and 10 ns past, so the last final
+* window lies inside. KLU for time; this deck runs no .noise
 .option trtol=1 reltol=1e-4 klu
 
 .control

@@ -457,8 +457,9 @@ corner, sample or fault was dropped and no limit moved.
 - **The two-tone bench read two periods of the 10 MHz difference.** The previous run's own
   waveforms read over one period (50 to 150 ns) gave the same intercept within 0.0013 dB at
   every corner. Fix: the run ends at 150 ns.
-- **The step bench idled at 500 ps.** At 1 ns with KLU every figure of the step bench stayed to
-  the printed digits at tt, in 0.80 of KLU's time at 500 ps. A tone window of 25 ns instead of
+- **The step bench idled at 500 ps.** At 1 ns with KLU every figure of the step bench stayed
+  within 0.0001 at tt (dip_1to2 read 0.9881 against 0.9882, as with KLU at 500 ps), in 0.80 of
+  KLU's time at 500 ps. A tone window of 25 ns instead of
   50 ns moved both gains by 0.10 dB (the tone's start weighs more in a shorter window), so the
   windows stay 50 ns.
 - **A reference ladder cut short made the planted stopper slip fail for the wrong reason.** The
