@@ -15,7 +15,7 @@ CROSSINGS = ss_cold_high_supply ff_hot_low_supply_low_passives ff_hot_low_supply
 	ss_hot_high_passives ss_cold_low_passives ff_cold_low_passives tt_low_passives tt_high_passives \
 	ff_cold_low_supply
 
-.PHONY: all deps rows gds lef picture plots typical results table test pytest model-check signoff pending blocks \
+.PHONY: all deps rows gds lef picture plots typical results table test pytest model-check signoff release pending blocks \
 	twotone crossings clean
 
 all: results
@@ -101,24 +101,34 @@ signoff:
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
+# RELEASE: lna's release bars, where nothing may be open (not part of the tests)
+release: deps gds lef
+	$(SIGNOFF) run signoff/lna.toml --release
+	$(SIGNOFF) run signoff/lna_core.toml --release
+
 pending:
 	@echo "Open items (signoff/pending):"
-	@grep -v -E '^\s*(#|$$)' signoff/pending
+	@status=0; grep -v -E '^\s*(#|$$)' signoff/pending || status=$$?; \
+	  [ $$status -le 1 ] || exit $$status; [ $$status -eq 0 ] || echo "  none"
 
 # DESIGN AIDS: block benches at the four corners; the mirror and gm3 benches read
-# device currents and inner nodes, so they run on the schematic
+# device currents and inner nodes, so they run on the schematic; the gain code's
+# steps at tt
 blocks: gds
 	for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) blk_mirror blk_gm3 --schematic --corner $$corner --samples 0 --out build/blocks/schematic.$$corner || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) blk_tank --corner $$corner --samples 0 --out build/blocks/blk_tank.$$corner || exit 1; \
 	done
+	$(SIGNOFF) sim $(CONFIG) blk_trim --corner tt --samples 0 --out build/blocks/blk_trim.tt
 
-# CROSSINGS: each block's shortest bench at the crossings of the specification's ranges
+# CROSSINGS: each block's shortest bench at the crossings of the specification's ranges;
+# every crossing runs, and the target fails at the end if any missed a row or failed
 crossings: gds
-	for corner in $(CROSSINGS); do \
-	  $(SIGNOFF) sim benches/crossings.toml blk_mirror --schematic --corner $$corner --samples 0 --out build/crossings/schematic.$$corner || exit 1; \
-	  $(SIGNOFF) sim benches/crossings.toml blk_tank sp noise func --corner $$corner --samples 0 --out build/crossings/$$corner || exit 1; \
-	done
+	@missed=""; for corner in $(CROSSINGS); do \
+	  $(SIGNOFF) sim benches/crossings.toml blk_mirror --schematic --corner $$corner --samples 0 --out build/crossings/schematic.$$corner || missed="$$missed $$corner(blk_mirror)"; \
+	  $(SIGNOFF) sim benches/crossings.toml blk_tank sp noise func --corner $$corner --samples 0 --out build/crossings/$$corner || missed="$$missed $$corner"; \
+	done; \
+	if [ -n "$$missed" ]; then echo "crossings that missed a row or failed:$$missed" >&2; exit 1; fi
 
 # TWO TONES: 2.440 and 2.450 GHz at the typical corner
 twotone: gds

@@ -27,7 +27,7 @@ iref 0 iref 390u
 vemf emf 0 0
 
 * M1 ARRAY COPY: drain and gate held on lna_input's own nodes
-xa 0 vb_a 0 0 d_a vdd_s 0 lna_input
+xa 0 vb_a 0 0 d_a 0 0 0 0 0 vdd_s 0 lna_input
 vgt xa.g 0 0.8
 vdt xa.x 0 0.3
 * M2 at V_DS = 0
@@ -40,7 +40,7 @@ vct vc_t 0 1.3
 vdr d_t 0 1.77
 v1 rf_t n1 dc 0 sin(0 {at} 2.44e9)
 v2 n1 0 dc 0 sin(0 {at} 2.48e9)
-xst rf_t vb_t vc_t src_t d_t vdd_s 0 lna_input
+xst rf_t vb_t vc_t src_t d_t 0 0 0 0 0 vdd_s 0 lna_input
 xsrc_t src_t 0 lna_source
 
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9

@@ -2,10 +2,10 @@ Kelvane block bench: bias mirror ratios of M1 and M4 in the whole circuit
 *
 * ratio_m1 = I(M1) / ((100/6) I(IREF pin)), the replica is six M1 units
 * ratio_m4 = I(M4) / (40 I(M4R)), M4 is 80 fingers against M4R's two
-* Each should stay within 5 % of 1 at every corner. M1's current is read as
-* M2's, which carries it; the device currents need --schematic once the core
-* is drawn. The fingers of a row are equal on the schematic with no mismatch,
-* so one finger a row is read and scaled.
+* Each should stay within 5 % of 1 at every corner. M1's current is read in
+* its own fingers (five rows of 20); the device currents need --schematic once
+* the core is drawn. The fingers of a row are equal on the schematic with no
+* mismatch, so one finger a row is read and scaled.
 .include lna_fixture.sp
 
 vdd vdd_s 0 {vdd}
@@ -14,7 +14,7 @@ vemf emf 0 0
 
 .control
 op
-let i_m1 = 25*(@m.xdut.xcore.xin.xm2a.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xm2b.xf0.msky130_fd_pr__nfet_01v8[id])
+let i_m1 = 20*(@m.xdut.xcore.xin.xr0.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr1.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr2.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr3.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr4.xu0.msky130_fd_pr__nfet_01v8[id])
 let i_ref = 390e-6 - v(iref)/1e6
 let i_m4a = @m.xdut.xcore.xbf.xm4a.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4b.xf0.msky130_fd_pr__nfet_01v8[id]
 let i_m4 = 20*(i_m4a + @m.xdut.xcore.xbf.xm4c.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4d.xf0.msky130_fd_pr__nfet_01v8[id])

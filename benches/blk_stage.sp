@@ -33,7 +33,7 @@ rp1 port_s port1 50 noisy=0
 
 * STAGE: the gate coil, lna_input and the source coil and route of ip/lna.sp
 xgate port1 rfin lna_gate
-xin rfin vb vc src d vdd 0 lna_input
+xin rfin vb vc src d 0 0 0 0 0 vdd 0 lna_input
 xsrc src 0 lna_source
 
 * DRAIN: held on the supply; -i(vd) is the current the stage draws

@@ -6,18 +6,20 @@ Kelvane block bench: tank centre at each bank code in the whole circuit (DR-3, D
 * each code; the centre is the peak of |V(tank)|, refined by a parabola through
 * the three samples around the largest. At code 1 the loaded Q is the centre
 * over the -3 dB width, read from a second sweep, 1.0-4.5 GHz.
-* Prints the fixture's trimmed code first (S21 at 2.44 GHz).
+* Prints the fixture's trimmed codes first (bank, then gain, from S21 at 2.44 GHz).
 .include lna_fixture.sp
 
 vdd vdd_s 0 {vdd}
 iref 0 iref 390u
 vemf emf 0 0
 
-* TANK DRIVE: 1 A AC into the core's TANK node, no DC
-itk 0 xdut.tank dc 0 ac 1
+* TANK DRIVE: 1 A AC into the core's TANK node, no DC; off while the fixture trims the
+* bank and the gain from S21, on once port 1's drive is off
+itk 0 xdut.tank dc 0 ac 0
 
 .control
 alter vtrim acmag = 0
+alter itk acmag = 1
 let ctrim = cbest
 let fcs = vector(4)
 let k = 0

@@ -1,7 +1,7 @@
 .include lna_coil.sp
 .include lna_core.sp
 
-.subckt lna RF_IN RF_OUT IREF B0 B1 VDD VSS
+.subckt lna RF_IN RF_OUT IREF B0 B1 T0 T1 T2 T3 T4 VDD VSS
 XGATE RF_IN RFIN lna_gate
 
 * SOURCE COIL AND ROUTE: wT Ls makes the rest of the 50 ohm input after the gate
@@ -14,5 +14,5 @@ XDRAIN VDDC TANK lna_drain
 LVDD VDD VDDR 64p
 RVDD VDDR VDDC 0.25
 
-XCORE RFIN SRC TANK RF_OUT IREF B0 B1 VDDC VSS lna_core
+XCORE RFIN SRC TANK RF_OUT IREF B0 B1 T0 T1 T2 T3 T4 VDDC VSS lna_core
 .ends lna

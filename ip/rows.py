@@ -8,6 +8,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 M1 = "L=0.15 W=3.5 nf=1 ad=0.58 as=0.58 pd=3.83 ps=3.83"
 M1_DUMMY = "L=0.15 W=3.5 nf=1 ad=1.05 as=0.58 pd=7.6 ps=3.83"
 M2 = "L=0.15 W=3.5 nf=1 ad=0.5964 as=0.5964 pd=3.9808 ps=3.9808"
+# lna's steering row: every strip shared by two fingers (the end ones with a dummy), half a
+# 0.33 um strip on each side of a finger, as the extraction gives them
+M2_STEER = "L=0.15 W=3.5 nf=1 ad=0.5775 as=0.5775 pd=3.83 ps=3.83"
 M3 = "L=0.15 W=5 nf=1 ad=0.825 as=0.8925 pd=5.33 ps=5.857"
 M4 = "L=0.5 W=2 nf=1 ad=0.3367 as=0.3367 pd=2.3868 ps=2.3868"
 SWITCH = "L=0.15 W=5 nf=1 ad=0.825 as=0.8812 pd=5.33 ps=5.7692"
@@ -17,9 +20,19 @@ def fingers(prefix, count, size, nodes="D G S VSS"):
     return [f"{prefix}{index} {nodes} {NFET} {size}" for index in range(count)]
 
 
-def subcircuit(name, about, devices):
-    return "\n".join([NOTE, *(f"* {line}" for line in about), f".subckt {name} D G S VSS",
+def subcircuit(name, about, devices, pins="D G S VSS"):
+    return "\n".join([NOTE, *(f"* {line}" for line in about), f".subckt {name} {pins}",
                       *devices, f".ends {name}"])
+
+
+def steer_group(units):
+    # a binary group of lna's gain trim: each unit a pair of M2 fingers on X, one to the
+    # tank (gate TG), one to VDD (gate DG)
+    return subcircuit(f"lna_steer{units}", [
+        f"STEERING GROUP of the gain trim: {units} unit pair{'s' if units > 1 else ''} of M2's 3.5 um finger on",
+        "M1's drain X; the tank finger's gate is TG, the dump finger's DG",
+    ], fingers("XT", units, M2_STEER, "D TG X VSS") + fingers("XV", units, M2_STEER, "VDD DG X VSS"),
+        pins="X D TG DG VDD VSS")
 
 
 # ROWS: each file sits beside the block that includes it
@@ -29,9 +42,12 @@ FILES = {
             "INPUT DEVICE ROW: 20 unit fingers of 3.5 um sharing 0.33 um strips, a dummy",
             "at each end on the row's source",
         ], fingers("XU", 20, M1) + fingers("XD", 2, M1_DUMMY, "S S S VSS")),
-        subcircuit("lna_m2_row", [
-            "M2 ROW: 25 fingers of 3.5 um; one device a finger, as the extraction gives them",
-        ], fingers("XF", 25, M2)),
+    ],
+    "lna_steer_rows.sp": [
+        subcircuit("lna_m2_fixed", [
+            "FIXED CASCODE of the gain trim: 19 of M2's 50 fingers, always on the tank",
+        ], fingers("XF", 19, M2_STEER)),
+        *(steer_group(units) for units in (16, 8, 4, 2, 1)),
     ],
     "lna_buffer_rows.sp": [
         subcircuit("lna_m3_row", [

@@ -92,21 +92,8 @@ def parameters(code, a1, a3, en2):
     return "".join(lines)
 
 
-def describing(amplitudes, measured, gains):
-    # a block's complex gain at each amplitude, read off its stepped tone at the measured
-    # amplitudes by interpolation on log amplitude; below the lowest step it holds that
-    # step's gain (the block is linear there), above the highest it is not known
-    amplitudes = numpy.asarray(amplitudes, dtype=float)
-    measured = numpy.asarray(measured, dtype=float)
-    gains = numpy.asarray(gains, dtype=complex)
-    if numpy.any(numpy.diff(measured) <= 0):
-        raise model.ModelError("the measured amplitudes do not rise step by step")
-    if numpy.any(amplitudes > measured[-1] * (1 + 1e-9)):
-        raise model.ModelError(f"an amplitude of {amplitudes.max():.4g} V lies above the "
-                               f"stepped tone's highest, {measured[-1]:.4g} V")
-    where = numpy.log(numpy.maximum(amplitudes, measured[0]))
-    grid = numpy.log(measured)
-    return numpy.interp(where, grid, gains.real) + 1j * numpy.interp(where, grid, gains.imag)
+# the amplitude-dependent gain between ladder steps, as lna's model bench reads it
+describing = model.describing
 
 
 def tone_fit(plot, ladder, fit=tone.intercept):

@@ -111,14 +111,17 @@ def ladder(config_path, name="tone", differential=False):
     # the tone bench's post line: python3 -m kelvane.tone --f0 ... --settle N, and
     # --differential on lnad's tone benches (and only there)
     words, line = post_line(config_path, name, "kelvane.tone")
-    # the tone bench's own options, so that a ladder it would refuse is refused here too
+    # the tone bench's own options, so that a ladder it would refuse is refused here too;
+    # its main also takes --mixer-iip3-dbm, a cascade figure that leaves the ladder as it is
     parser = tone.ladder_options(argparse.ArgumentParser(add_help=False, exit_on_error=False))
+    parser.add_argument("--mixer-iip3-dbm", type=float)
     if differential:
         parser.add_argument("--differential", action="store_true")
     try:
         options = vars(parser.parse_args(words))
     except (argparse.ArgumentError, SystemExit):
         raise ValueError(f"{config_path}: unparsed {name} post line {line!r}") from None
+    del options["mixer_iip3_dbm"]
     if differential and not options.pop("differential"):
         raise ValueError(f"{config_path}: {name} post line has no --differential: {line!r}")
     return options
@@ -189,6 +192,8 @@ def stepped_tone(time, emf, output, steps, resistance=tone.RESISTANCE):
     powers_dbm, gains = tone.steps_from_waveform(time, emf, output, **steps,
                                                  resistance=resistance)
     fit = tone.fit(powers_dbm, gains, resistance)
+    # the plot picks its corner by this figure, so it must be one
+    finite("fitted IIP3", fit["iip3_dbm"])
     # output power into a load of the source's resistance: |V|^2/(2R) over the available
     # |EMF|^2/(8R)
     output_dbm = powers_dbm + 20 * numpy.log10(2 * numpy.abs(gains))
@@ -295,9 +300,28 @@ def draw_noise(corners, limits_found, run,
     return drawing
 
 
+def lowest_iip3(corners):
+    # the corner whose stepped-tone fit gives the lowest IIP3, where the linearity rows are
+    # decided; corners come in CORNERS order, so a tie goes to the first
+    return min(corners, key=lambda corner: corner.fit["iip3_dbm"]).name
+
+
+def tone_shown(corners):
+    # tt beside the corner of the lowest IIP3 (tt alone when it is that corner), and the
+    # words that name them
+    lowest = lowest_iip3(corners)
+    shown = [corner for corner in corners if corner.name in ("tt", lowest)]
+    if shown[0].name != "tt":
+        raise ValueError("no tt among the tone runs")
+    words = "tt (lowest IIP3)" if lowest == "tt" else f"tt and {lowest} (lowest IIP3)"
+    return shown, words
+
+
 def draw_tone(corners, run, frequency):
-    drawing, axes = new_figure(f"Stepped single tone at {frequency / GIGA:g} GHz", run)
-    tone_axes(axes, corners)
+    # all four corners' fits pick the one drawn beside tt
+    shown, words = tone_shown(corners)
+    drawing, axes = new_figure(f"Stepped single tone at {frequency / GIGA:g} GHz, {words}", run)
+    tone_axes(axes, shown)
     axes.set_xlabel("available input power (dBm)", fontsize=9)
     axes.set_ylabel("output fundamental into 50 ohm (dBm)", fontsize=9)
     return drawing
@@ -620,8 +644,9 @@ class Change:
 
 @dataclass
 class LnadRun:
-    # Settings and Noise at each corner, Tone lists at tt and the worst corner for each
-    # tone bench, the two Change of the step bench at tt; the benches' post-line options
+    # Settings and Noise at each corner, worst the corner of the lowest Sdd21, a Tone at
+    # each corner for each tone bench, the two Change of the step bench at tt; the benches'
+    # post-line options
     settings: list
     worst: str
     noise: list
@@ -744,13 +769,13 @@ def read_lnad(runs, config_path):
 
     settings = [each("sp", corner, lnad_settings, corner) for corner in CORNERS]
     worst = worst_corner(settings)
-    shown = list(dict.fromkeys(("tt", worst)))
+    # every corner of each tone bench, so that its plot can pick the lowest IIP3
     return LnadRun(
         settings=settings,
         worst=worst,
         noise=[each("noise", corner, lnad_noise, corner, options["output"],
                     options["resistance"]) for corner in CORNERS],
-        tones={bench: [each(bench, corner, lnad_tone, corner, steps) for corner in shown]
+        tones={bench: [each(bench, corner, lnad_tone, corner, steps) for corner in CORNERS]
                for bench, steps in ladders.items()},
         changes=each("step", "tt", lnad_changes, timing, tones),
         ladders=ladders,
@@ -835,12 +860,13 @@ def draw_sdd11(found, limits_found, run):
 
 
 def draw_lnad_tones(found, limits_found, run):
-    corners = "tt" if found.worst == "tt" else (f"tt and {found.worst}, the corner of the "
-                                                f"lowest Sdd21")
-    drawing, panels = new_figure(f"Kelvane-D stepped single tone at {corners}", run, columns=2,
-                                 size=LNAD_WIDE, sharex=False)
+    # each setting's own corner of the lowest IIP3, where its linearity rows are decided
+    drawing, panels = new_figure("Kelvane-D stepped single tone at tt and each setting's "
+                                 "corner of the lowest IIP3", run, columns=2, size=LNAD_WIDE,
+                                 sharex=False)
     for axes, (bench, (setting, rows)) in zip(panels, LNAD_TONES.items()):
-        tone_axes(axes, found.tones[bench])
+        shown, words = tone_shown(found.tones[bench])
+        tone_axes(axes, shown)
         low, high = axes.get_xlim()
         for name, row in rows:
             value = limits_found[row]
@@ -852,7 +878,8 @@ def draw_lnad_tones(found, limits_found, run):
                           color=LIMIT_COLOUR, ha="right", va="top",
                           bbox={"fc": "white", "ec": "none", "pad": 0.5})
         axes.set_xlim(low, high)
-        axes.set_title(f"{setting}, {found.ladders[bench]['f0'] / GIGA:g} GHz", fontsize=9)
+        axes.set_title(f"{setting}, {found.ladders[bench]['f0'] / GIGA:g} GHz\n{words}",
+                       fontsize=9)
         axes.set_xlabel("available input power, 100 ohm differential (dBm)", fontsize=9)
     panels[0].set_ylabel("output fundamental into 100 ohm (dBm)", fontsize=9)
     return drawing
@@ -904,9 +931,8 @@ def make_lnad(runs, out, run, config_path):
 def lnad_main(words):
     parser = argparse.ArgumentParser(prog="kelvane.plots lnad")
     parser.add_argument("--runs", required=True,
-                        help="the spec folder of a run of signoff/lnad.toml: sp/ and noise/ "
-                             "at the four corners, tone_high/ and tone_low/ at tt and the "
-                             "corner of the lowest Sdd21, step/ at tt")
+                        help="the spec folder of a run of signoff/lnad.toml: sp/, noise/, "
+                             "tone_high/ and tone_low/ at the four corners, step/ at tt")
     parser.add_argument("--out", required=True, help="the folder for the PNGs")
     parser.add_argument("--run", required=True, help="the command and date of the runs")
     parser.add_argument("--config", default=str(LNAD_CONFIG),

@@ -146,6 +146,13 @@ def figures(result):
             ("iip3_dbm", "iip3_sign", "p1db_dbm", "a1_db", "iip3_steps")]
 
 
+def cascade_dbm(iip3_dbm, gain_db, mixer_iip3_dbm):
+    # the LNA and a mixer in cascade: 1/IIP3 = 1/IIP3_lna + G/IIP3_mix, powers in mW and
+    # G the LNA's power gain (its S21, into the mixer's 50 ohm equivalent)
+    inverse = 10 ** (-iip3_dbm / 10) + 10 ** (gain_db / 10) * 10 ** (-mixer_iip3_dbm / 10)
+    return float(-10 * numpy.log10(inverse))
+
+
 def compute(arguments):
     ladder = (arguments.f0, arguments.t0, arguments.steps, arguments.cycles, arguments.settle)
     if arguments.differential:
@@ -159,6 +166,9 @@ def compute(arguments):
         plot = post.load(post.run_folder(), "tone.raw", "time", "v(emf)", "v(port2)")
         result = fit_waveform(plot.vector("time"), plot.vector("v(emf)"),
                               plot.vector("v(port2)"), *ladder)
+    if arguments.mixer_iip3_dbm is not None:
+        return figures(result) + [("cascade_iip3_dbm", cascade_dbm(
+            result["iip3_dbm"], result["a1_db"], arguments.mixer_iip3_dbm))]
     return figures(result)
 
 
@@ -176,5 +186,7 @@ if __name__ == "__main__":
     parser = ladder_options(argparse.ArgumentParser(prog="kelvane.tone"))
     parser.add_argument("--differential", action="store_true",
                         help="lnad: v(emfp) - v(emfn) into v(port3) - v(port4), 100 ohm")
+    parser.add_argument("--mixer-iip3-dbm", type=float,
+                        help="also print the cascade's IIP3 with a mixer of this IIP3")
     arguments = parser.parse_args()
     post.main("kelvane.tone", lambda: compute(arguments))

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = "sp"
 SETTINGS = range(4)
 CODE = re.compile(r"^code = (\d+)\s*$", re.MULTILINE)
+TRIM = re.compile(r"^trim = (\d+)\s*$", re.MULTILINE)
 
 
 def corners(config, chain=()):
@@ -32,25 +33,28 @@ def corners(config, chain=()):
     return names
 
 
-def trimmed_code(folder):
-    # the deck echoes the bank code it chose, once, into its run log
+def trimmed_code(folder, pattern=CODE, what="code"):
+    # the deck echoes the code it chose (the bank's, or lna's gain code), once, into
+    # its run log
     log = Path(folder) / "run.log"
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
         raise ValueError(f"cannot read {log}: {error.strerror}") from None
-    codes = CODE.findall(text)
+    codes = pattern.findall(text)
     if len(codes) != 1:
-        raise ValueError(f"{log} prints 'code = N' {len(codes)} times, once was expected")
+        raise ValueError(f"{log} prints '{what} = N' {len(codes)} times, once was expected")
     return int(codes[0])
 
 
 def lna(folder, corner):
     net = sp.pair(folder, "sp_wide")
     code = trimmed_code(folder)
+    gain = trimmed_code(folder, TRIM, "trim")
     net.port_names = ["RF_IN", "RF_OUT"]
     return [(f"lna_{corner}.s2p", net, [
-        f"Kelvane lna, corner {corner}, bank code {code} (trimmed at this corner)",
+        f"Kelvane lna, corner {corner}, bank code {code}, gain code {gain} "
+        "(both trimmed at this corner)",
         "ports: 1 RF_IN, 2 RF_OUT; 50 ohm",
         f"run folder: {shown(folder)} (sp_wide_p1.raw, sp_wide_p2.raw)"])]
 

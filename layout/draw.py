@@ -161,6 +161,34 @@ class Row:
             cuts(self.cell, VIA1, sx - 0.075, y0 + 0.085, sx + 0.075, y1 - 0.085)
 
 
+SD = 0.7    # a single finger's source and drain regions: room for a gate contact between their straps
+
+
+def fet(cell, x, y, w, l, kind):
+    # one finger, its source strip left and drain strip right; returns their x centres
+    box(cell, DIFF, x, y, x + 2 * SD + l, y + w)
+    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, x + 2 * SD + l + 0.125, y + w + 0.125)
+    centres = (x + SD / 2 - 0.05, x + SD + l + SD / 2 + 0.05)
+    for cx in centres:
+        cuts(cell, LICON, cx - 0.085, y + 0.06, cx + 0.085, y + w - 0.06)
+        box(cell, LI, cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
+        cuts(cell, MCON, cx - 0.085, y + 0.09 if w > 0.6 else y + 0.06, cx + 0.085, y + w - (0.09 if w > 0.6 else 0.06))
+        box(cell, MET1, cx - 0.13, y, cx + 0.13, y + w)
+    return centres
+
+
+def gate_contact(cell, gx, y):
+    # a single finger's poly line (0.15 at gx) contacted on a met2 track at y
+    xc = gx + 0.075
+    box(cell, POLY, xc - 0.165, y - 0.165, xc + 0.165, y + 0.165)
+    box(cell, NPC, xc - 0.185, y - 0.185, xc + 0.185, y + 0.185)
+    box(cell, LICON, xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+    box(cell, LI, xc - 0.165, y - 0.165, xc + 0.165, y + 0.165)
+    box(cell, MCON, xc - 0.085, y - 0.085, xc + 0.085, y + 0.085)
+    box(cell, MET1, xc - 0.13, y - 0.2, xc + 0.13, y + 0.2)
+    cuts(cell, VIA1, xc - 0.075, y - 0.075, xc + 0.075, y + 0.075)
+
+
 def gate_bar(cell, x0, x1, y):
     # a poly bar of 0.33 contacted along its length, with li and met1 over it
     box(cell, POLY, x0, y, x1, y + 0.33)

@@ -1,8 +1,8 @@
 import sys
 
 import lna_core
-from draw import (nm, DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, MET5, NPC, NSDM, NWELL, POLY, PSDM, VIA1, Row,
-                  box, cuts, label, layout, mim, strap, tap_bar, tap_ring, tap_strip, tie, via)
+from draw import (nm, LI, LICON, MCON, MET1, MET2, MET3, MET4, MET5, NPC, NWELL, POLY, SD, VIA1, Row,
+                  box, cuts, fet, gate_contact, label, layout, mim, strap, tap_bar, tap_ring, tap_strip, tie, via)
 
 # GAIN DECODE AND GATE DRIVERS: one column a gate net, an nfet below and a pfet above on
 # one poly line, contacted between them; (gate, (nfet W, S, D), (pfet W, S, D))
@@ -29,22 +29,8 @@ DRIVERS = [
 TRACKS = ["G1", "G0", "NA", "ENAB", "ENA", "ENBB", "ENB", "ENCB", "NC", "ENC",
           "TA", "DA", "TB", "DB", "TC", "DC", "VB", "VC"]
 PITCH = 2.5            # columns
-SD = 0.7               # source and drain regions: room for the gate contact between their straps
 TRACK = (0.32, 0.7)    # met2 track width and pitch in the gap
 WELL_GAP = 3.0         # between the decode's VDD well and the drivers' VC well
-
-
-def fet(cell, x, y, w, l, kind):
-    # one finger, its source strip left and drain strip right; returns their x centres
-    box(cell, DIFF, x, y, x + 2 * SD + l, y + w)
-    box(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, x + 2 * SD + l + 0.125, y + w + 0.125)
-    centres = (x + SD / 2 - 0.05, x + SD + l + SD / 2 + 0.05)
-    for cx in centres:
-        cuts(cell, LICON, cx - 0.085, y + 0.06, cx + 0.085, y + w - 0.06)
-        box(cell, LI, cx - 0.085, y - 0.02, cx + 0.085, y + w + 0.02)
-        cuts(cell, MCON, cx - 0.085, y + 0.09 if w > 0.6 else y + 0.06, cx + 0.085, y + w - (0.09 if w > 0.6 else 0.06))
-        box(cell, MET1, cx - 0.13, y, cx + 0.13, y + w)
-    return centres
 
 
 def logic(cell, x0, y0):
@@ -80,13 +66,7 @@ def logic(cell, x0, y0):
         gx = x + SD
         yc = tracks[gate]
         box(cell, POLY, gx, n_y - 0.13 if nfet else yc - 0.165, gx + l, p_y + p_w + 0.13)
-        box(cell, POLY, gx + l / 2 - 0.165, yc - 0.165, gx + l / 2 + 0.165, yc + 0.165)
-        box(cell, NPC, gx + l / 2 - 0.185, yc - 0.185, gx + l / 2 + 0.185, yc + 0.185)
-        box(cell, LICON, gx + l / 2 - 0.085, yc - 0.085, gx + l / 2 + 0.085, yc + 0.085)
-        box(cell, LI, gx + l / 2 - 0.165, yc - 0.165, gx + l / 2 + 0.165, yc + 0.165)
-        box(cell, MCON, gx + l / 2 - 0.085, yc - 0.085, gx + l / 2 + 0.085, yc + 0.085)
-        box(cell, MET1, gx + l / 2 - 0.13, yc - 0.2, gx + l / 2 + 0.13, yc + 0.2)
-        cuts(cell, VIA1, gx + l / 2 - 0.075, yc - 0.075, gx + l / 2 + 0.075, yc + 0.075)
+        gate_contact(cell, gx, yc)
         # DEVICES: each strip to its rail, or across the gap to its net's track
         for device, y, kind in ((nfet, n_y, "n"), (pfet, p_y, "p")):
             if device is None:

@@ -57,6 +57,15 @@ def failed(result):
     return result.returncode != 0 and result.stdout == "" and "error" in result.stderr
 
 
+def field(number, index, value):
+    # a change to a parameter file's lines: field index of line number set to value
+    def change(lines):
+        words = lines[number - 1].split()
+        words[index] = value
+        return lines[:number - 1] + [" ".join(words)] + lines[number:]
+    return change
+
+
 def write_raw(path, vectors, name="Transient Analysis"):
     # one real plot in ngspice's binary layout; the first vector is the scale
     names = list(vectors)

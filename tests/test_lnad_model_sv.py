@@ -5,7 +5,7 @@ import subprocess
 import numpy
 import pytest
 
-from spice import CASES, ROOT
+from spice import CASES, ROOT, field
 
 MODEL = ROOT / "model"
 KNOWN = CASES / "lnad_model_known.params"
@@ -128,15 +128,6 @@ def swap_lines(first, second):
         lines = list(lines)
         lines[first - 1], lines[second - 1] = lines[second - 1], lines[first - 1]
         return lines
-    return change
-
-
-def field(number, index, value):
-    # field index (0 for g) of file line number set to value
-    def change(lines):
-        words = lines[number - 1].split()
-        words[index] = value
-        return lines[:number - 1] + [" ".join(words)] + lines[number:]
     return change
 
 

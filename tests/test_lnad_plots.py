@@ -6,6 +6,7 @@ import numpy
 import pytest
 
 from kelvane import plots
+from kelvane import post as post_module
 from kelvane.rawfile import RawError
 from spice import CASES, ROOT, deck, failed, figures, post, simulate, write_raw
 
@@ -16,6 +17,13 @@ HALVES = {"tt": -3, "ss_hot": -2.6, "ss_cold": -2.2, "ff_cold": -3.5}
 WORST = "ss_cold"
 # tone_differential.sp's ladder: 36 steps of 8 cycles from 1 ns, IIP3 -5 dBm, a1 = 2
 LADDER = "--t0 1e-9 --steps 36 --cycles 8 --settle 2"
+# tone_differential.sp's IIP3 at each corner of each tone bench: the lowest is ss_hot's in
+# the highest setting and ff_cold's in the lowest, neither of them WORST (the lowest Sdd21)
+IIP3 = {"tone_high": {"tt": -5, "ss_hot": -7, "ss_cold": -6, "ff_cold": -4},
+        "tone_low": {"tt": -5, "ss_hot": -4, "ss_cold": -6, "ff_cold": -7}}
+LOWEST_IIP3 = {"tone_high": "ss_hot", "tone_low": "ff_cold"}
+# an intercept so far above the ladder's top step (-10 dBm) that no step lies 0.05 dB down
+FLAT_IIP3 = 40
 BAND = numpy.linspace(2.401e9, 2.495e9, 11)
 # the plot sweep added to pair_sp.sp, 100 MHz apart: 2.4 and 2.5 GHz lie just outside the band
 PLOT = numpy.linspace(2.0e9, 3.0e9, 11)
@@ -75,6 +83,21 @@ def tone_run(tmp_path_factory):
                     tmp_path_factory.mktemp("tone"))
 
 
+@pytest.fixture(scope="module")
+def iip3_runs(tmp_path_factory):
+    # one tone_differential.sp run for each IIP3 in IIP3, and one for FLAT_IIP3
+    values = {value for corners in IIP3.values() for value in corners.values()} | {FLAT_IIP3}
+    return {value: simulate(deck("tone_differential.sp", iip3_dbm=value),
+                            tmp_path_factory.mktemp(f"tone_{value}"))
+            for value in sorted(values)}
+
+
+def by_corner(iip3_runs, values=IIP3):
+    # each tone bench's run at each corner, from its IIP3 there
+    return {bench: {corner: iip3_runs[value] for corner, value in corners.items()}
+            for bench, corners in values.items()}
+
+
 def step_raw(path, names=("time", "im1", "itank", "v(emfp)", "v(emfn)", "v(port3)", "v(port4)"),
              stop=4.1e-6):
     # 1 ns apart, 5 ps in the tone windows; M1's current dips to 0.4 of its final value
@@ -109,12 +132,13 @@ def config(tmp_path):
 
 
 def runs(tmp_path, sp_runs, noise_run, tone_run, sp=CORNERS, noise=CORNERS,
-         tones=("tt", WORST), step=True):
+         tones={"tone_high": CORNERS, "tone_low": CORNERS}, step=True):
+    # tone_run is one run for every tone bench and corner, or a run for each as by_corner's
     spec = tmp_path / "spec"
     places = [("sp", corner, sp_runs[corner]) for corner in sp]
     places += [("noise", corner, noise_run) for corner in noise]
-    places += [(bench, corner, tone_run) for bench in ("tone_high", "tone_low")
-               for corner in tones]
+    places += [(bench, corner, tone_run[bench][corner] if isinstance(tone_run, dict)
+                else tone_run) for bench, corners in tones.items() for corner in corners]
     for bench, corner, source in places:
         folder = spec / bench / corner
         shutil.copytree(source, folder)
@@ -137,9 +161,62 @@ def test_whole_run_reads_with_the_worst_corner_from_the_data(tmp_path, sp_runs, 
         wanted = figures(post("kelvane.lnad_sp", sp_runs[corner.name]))["sdd21_min_db"]
         assert corner.sdd21_min_db == pytest.approx(wanted, abs=1e-4)
     assert [corner.name for corner in found.noise] == list(CORNERS)
+    # each tone bench at every corner, so that its plot can pick the lowest IIP3
     assert {bench: [corner.name for corner in found.tones[bench]] for bench in found.tones} == \
-        {"tone_high": ["tt", WORST], "tone_low": ["tt", WORST]}
+        {"tone_high": list(CORNERS), "tone_low": list(CORNERS)}
     assert len(found.changes) == 2
+
+
+@pytest.mark.parametrize("values, lowest", [
+    (IIP3, LOWEST_IIP3),
+    # ss_hot and ss_cold from the same run: the tie goes to ss_hot, the first in CORNERS
+    ({"tone_high": {"tt": -5, "ss_hot": -7, "ss_cold": -7, "ff_cold": -4},
+      "tone_low": {"tt": -6, "ss_hot": -5, "ss_cold": -4, "ff_cold": -6}},
+     {"tone_high": "ss_hot", "tone_low": "tt"}),
+])
+def test_tones_show_the_corner_of_the_lowest_iip3_from_the_data(tmp_path, sp_runs, noise_run,
+                                                                  iip3_runs, values, lowest):
+    spec = runs(tmp_path, sp_runs, noise_run, by_corner(iip3_runs, values))
+    found = plots.read_lnad(spec, config(tmp_path))
+    # the Sdd21 plots keep the corner of the lowest Sdd21
+    assert found.worst == WORST
+    for bench, corners in values.items():
+        fitted = {corner.name: corner.fit["iip3_dbm"] for corner in found.tones[bench]}
+        assert fitted == pytest.approx(corners, abs=0.05)
+        shown, words = plots.tone_shown(found.tones[bench])
+        assert [corner.name for corner in shown] == list(dict.fromkeys(("tt", lowest[bench])))
+        assert words == ("tt (lowest IIP3)" if lowest[bench] == "tt" else
+                         f"tt and {lowest[bench]} (lowest IIP3)")
+    # each panel's title names its own corner, and the figure's says why
+    drawing = plots.draw_lnad_tones(found, plots.limits(config(tmp_path), plots.LNAD_ROWS),
+                                    "test")
+    assert "corner of the lowest IIP3" in drawing.get_suptitle()
+    for axes, bench in zip(drawing.axes, plots.LNAD_TONES):
+        assert axes.get_title().endswith("\n" + plots.tone_shown(found.tones[bench])[1])
+
+
+def test_a_tie_of_iip3_goes_to_the_first_corner():
+    def corners(values):
+        return [SimpleNamespace(name=name, fit={"iip3_dbm": value})
+                for name, value in zip(CORNERS, values)]
+
+    assert plots.lowest_iip3(corners((0.0, -1.5, -1.5, 2.0))) == "ss_hot"
+    assert plots.lowest_iip3(corners((-2.0, -2.0, -2.0, -2.0))) == "tt"
+    assert plots.lowest_iip3(corners((1.0, 0.5, 0.7, 0.5))) == "ss_hot"
+    shown, words = plots.tone_shown(corners((3.0, 3.0, 2.0, 2.0)))
+    assert [corner.name for corner in shown] == ["tt", "ss_cold"]
+    assert words == "tt and ss_cold (lowest IIP3)"
+
+
+def test_a_tone_fit_without_an_iip3_names_its_bench_and_corner(tmp_path, sp_runs, noise_run,
+                                                                iip3_runs):
+    # tone_low at ss_hot never leaves 0.05 dB of a1, so its fit has no IIP3: the corner
+    # cannot be compared, and the plot fails rather than pick among the other three
+    values = {bench: dict(corners) for bench, corners in IIP3.items()}
+    values["tone_low"]["ss_hot"] = FLAT_IIP3
+    spec = runs(tmp_path, sp_runs, noise_run, by_corner(iip3_runs, values))
+    message = "tone_low at ss_hot: 0 steps lie between 0.05 and 1 dB"
+    refused(spec, tmp_path, message)
 
 
 def test_sweeps_merge_around_the_band(tmp_path, sp_runs, noise_run, tone_run):
@@ -168,16 +245,8 @@ def lnad(spec, out, config_path):
                 "test", "--config", config_path)
 
 
-@pytest.mark.parametrize("missing, message", [
-    ({"sp": CORNERS[:3]}, "sp at ff_cold: no run folder"),
-    ({"noise": ("tt", "ss_cold", "ff_cold")}, "noise at ss_hot: no run folder"),
-    # the worst corner's tones, found from the data, are not there
-    ({"tones": ("tt",)}, f"tone_high at {WORST}: no run folder"),
-    ({"step": False}, "step at tt: no run folder"),
-])
-def test_a_missing_run_names_its_bench_and_corner(tmp_path, sp_runs, noise_run, tone_run,
-                                                  missing, message):
-    spec = runs(tmp_path, sp_runs, noise_run, tone_run, **missing)
+def refused(spec, tmp_path, message):
+    # the reader and the command both fail with the message, and no plot is written
     with pytest.raises(ValueError, match=message):
         plots.read_lnad(spec, config(tmp_path))
     result = lnad(spec, tmp_path / "out", config(tmp_path))
@@ -186,12 +255,29 @@ def test_a_missing_run_names_its_bench_and_corner(tmp_path, sp_runs, noise_run, 
     assert not (tmp_path / "out").exists()
 
 
+@pytest.mark.parametrize("missing, message", [
+    ({"sp": CORNERS[:3]}, "sp at ff_cold: no run folder"),
+    ({"noise": ("tt", "ss_cold", "ff_cold")}, "noise at ss_hot: no run folder"),
+    # every corner's tones are read, the worst corner's and one that is never drawn
+    ({"tones": {"tone_high": ("tt", "ss_hot", "ff_cold"), "tone_low": CORNERS}},
+     f"tone_high at {WORST}: no run folder"),
+    ({"tones": {"tone_high": CORNERS, "tone_low": ("tt", "ss_hot", "ss_cold")}},
+     "tone_low at ff_cold: no run folder"),
+    ({"step": False}, "step at tt: no run folder"),
+])
+def test_a_missing_run_names_its_bench_and_corner(tmp_path, sp_runs, noise_run, tone_run,
+                                                  missing, message):
+    spec = runs(tmp_path, sp_runs, noise_run, tone_run, **missing)
+    refused(spec, tmp_path, message)
+
+
 @pytest.mark.parametrize("bench, corner, name", [
     ("sp", "ss_hot", "lnad_band_g2_p3.raw"),
     ("sp", "tt", "lnad_plot_g0_p1.raw"),
     ("noise", "ff_cold", "noise_sweep.raw"),
     ("noise", "tt", "noise_sweep_ac.raw"),
     ("tone_low", WORST, "tone.raw"),
+    ("tone_high", "ff_cold", "tone.raw"),
     ("step", "tt", "step.raw"),
 ])
 def test_a_missing_raw_file_names_it(tmp_path, sp_runs, noise_run, tone_run, bench, corner,
@@ -268,6 +354,50 @@ def test_tone_bench_must_be_differential():
         plots.ladder(ROOT / "signoff" / "lnad.toml", "tone_high")
     with pytest.raises(ValueError, match="no --differential"):
         plots.ladder(ROOT / "signoff" / "lna.toml", "tone", differential=True)
+
+
+def test_tone_ladder_leaves_out_the_cascade_option(tmp_path):
+    # the tone bench's main also takes --mixer-iip3-dbm, which is no part of the ladder
+    text = (ROOT / "signoff" / "lna.toml").read_text()
+    text, count = re.subn(r'(post = "python3 -m kelvane.tone [^"]*?)( --mixer-iip3-dbm \S+)?"',
+                          r'\1 --mixer-iip3-dbm -8.7"', text)
+    assert count == 1
+    path = tmp_path / "lna.toml"
+    path.write_text(text)
+    assert set(plots.ladder(path)) == {"f0", "t0", "steps", "cycles", "settle"}
+    with pytest.raises(ValueError, match="no --differential"):
+        plots.ladder(path, differential=True)
+
+
+def post_load(folder):
+    return post_module.load(folder, "tone.raw", "time", "v(emf)", "v(port2)")
+
+
+def test_lna_tone_plot_shows_tt_and_the_corner_of_the_lowest_iip3(tmp_path_factory):
+    # lna's draw_tone from four corners' stepped tones on tone_cubic.sp, its single-ended
+    # case deck: ss_cold has the lowest IIP3, and ff_cold, tied with tt, is not drawn
+    values = {"tt": -5, "ss_hot": -4, "ss_cold": -6, "ff_cold": -5}
+    steps = {"f0": F0, "t0": 1e-9, "steps": 36, "cycles": 8, "settle": 2}
+    corners = []
+    for corner, value in values.items():
+        folder = simulate(deck("tone_cubic.sp", iip3_dbm=value),
+                          tmp_path_factory.mktemp(f"lna_tone_{corner}"))
+        plot = post_load(folder)
+        corners.append(SimpleNamespace(name=corner, **dict(zip(
+            ("powers_dbm", "output_dbm", "fit"),
+            plots.stepped_tone(plot.vector("time"), plot.vector("v(emf)"),
+                               plot.vector("v(port2)"), steps)))))
+    assert [corner.fit["iip3_dbm"] for corner in corners] == \
+        pytest.approx(list(values.values()), abs=0.05)
+    drawing = plots.draw_tone(corners, "test", F0)
+    assert drawing.get_suptitle() == "Stepped single tone at 2.44 GHz, tt and ss_cold " \
+                                     "(lowest IIP3)"
+    # the corners' legend names the two, each with its fit
+    from matplotlib.legend import Legend
+
+    texts = [text.get_text() for child in drawing.axes[0].get_children()
+             if isinstance(child, Legend) for text in child.get_texts()]
+    assert [text.split(":")[0] for text in texts if ": IIP3" in text] == ["tt", "ss_cold"]
 
 
 def test_step_changes_read_current_output_and_gain(tmp_path):

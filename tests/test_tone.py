@@ -171,6 +171,19 @@ def test_post_on_expansive_bench(tmp_path):
     assert values["iip3_dbm"] == pytest.approx(-10, abs=0.1)
 
 
+def test_cascade_with_a_mixer(bench):
+    # a1 = 2 is 12.04 dB; with IIP3 -5 dBm and a -8.7 dBm mixer,
+    # 1/(10^0.5 + 10^1.204 10^0.87) mW
+    values = figures(post("kelvane.tone", bench, *arguments(), "--mixer-iip3-dbm", "-8.7"))
+    assert list(values)[-1] == "cascade_iip3_dbm"
+    expected = -10 * numpy.log10(10 ** (-values["iip3_dbm"] / 10)
+                                 + 10 ** (values["a1_db"] / 10) * 10 ** 0.87)
+    assert values["cascade_iip3_dbm"] == pytest.approx(expected, abs=1e-3)
+    assert values["cascade_iip3_dbm"] == pytest.approx(-20.88, abs=0.05)
+    # a perfectly linear LNA of 0 dB leaves the mixer alone
+    assert tone.cascade_dbm(1000, 0, -8.7) == pytest.approx(-8.7)
+
+
 def test_post_with_more_steps_than_the_transient_fails(bench):
     assert failed(post("kelvane.tone", bench, *arguments(steps=40)))
 

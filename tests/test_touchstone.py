@@ -22,12 +22,13 @@ def configuration(folder, *names):
     return path
 
 
-def run_folder(root, deck, corner="tt", code=2):
+def run_folder(root, deck, corner="tt", code=2, trim=13):
     # a signoff run's layout: spec/BENCH/CORNER holds the raw files and the run's log
     folder = root / "spec" / "sp" / corner
     folder.mkdir(parents=True)
     simulate((CASES / deck).read_text(), folder)
-    (folder / "run.log").write_text(f"Circuit: test\ncode = {code}\nNo. of Data Rows : 31\n")
+    (folder / "run.log").write_text(f"Circuit: test\ncode = {code}\ntrim = {trim}\n"
+                                    "No. of Data Rows : 31\n")
     return folder
 
 
@@ -67,7 +68,7 @@ def test_lna_corner_from_its_run(tmp_path):
     assert numpy.allclose(back.s[:, 0, 0], 0.2) and numpy.allclose(back.s[:, 0, 1], 0.1)
     assert numpy.allclose(back.s[:, 1, 1], 0.3)
     text = path.read_text()
-    assert "bank code 2" in text
+    assert "bank code 2, gain code 13" in text
     assert f"run folder: {folder}" in text
     assert "! Port[2] = RF_OUT" in text
 
@@ -122,6 +123,15 @@ def test_run_log_without_its_code_fails(tmp_path):
                     configuration(tmp_path, "tt"), "--out", tmp_path / "out")
     assert result.returncode != 0
     assert "2 times" in result.stderr
+
+
+def test_lna_run_log_without_its_gain_code_fails(tmp_path):
+    folder = run_folder(tmp_path / "run", "twoport_sp.sp")
+    (folder / "run.log").write_text("code = 1\n")
+    result = export("lna", "--run", tmp_path / "run", "--config",
+                    configuration(tmp_path, "tt"), "--out", tmp_path / "out")
+    assert result.returncode != 0
+    assert "prints 'trim = N' 0 times" in result.stderr
 
 
 def test_missing_run_folder(tmp_path):

@@ -1,5 +1,5 @@
 * a small extracted core for the wiring reader
-.subckt lna_core RFIN SRC TANK RF_OUT IREF B0 B1 VDD VSS
+.subckt lna_core RFIN SRC TANK RF_OUT IREF B0 B1 T0 T1 T2 T3 T4 VDD VSS
 X0 TANK vc xin_x VSS sky130_fd_pr__nfet_01v8 ad=0.58 pd=3.83 as=1.05 ps=7.6 w=3.5 l=0.15
 X1 VDD VSS sky130_fd_pr__cap_mim_m3_1 l=25 w=25
 Cw0 B0 B1 1.9e-17
