@@ -3,7 +3,7 @@ Design review table
 
 The plan was reviewed twice by reading, before any simulation. The first circuit was then reviewed
 at the four corners by reading, with independent decks at tt, and the plan for the drawn core and
-the model, the differential variant and its drawing by reading. The tables give each finding with its failing case in short, its severity,
+the model, the differential variant and its drawing, and lna's gain trim, by reading. The tables give each finding with its failing case in short, its severity,
 the fix, and the test or run that now covers it. Figures come from the core extracted from its
 drawing, from ``signoff run signoff/lna.toml`` at the four corners on 2026-12-25, unless the row
 names another run.
@@ -405,3 +405,69 @@ signoff/lnad.toml`` at the four corners and 16 mismatch samples at tt, started a
        notes, CI on two cores), ``.ci/run`` on a clean clone of 2e7042c took 20.7 minutes on 8
        cores and 66.0 minutes pinned to two (2026-12-26), lnad's rows 610 s and 2364 s
      - fixed
+
+Review of the plan for lna's gain trim
+--------------------------------------
+
+Figures come from the core extracted from layout/lna_core.py, from ``signoff run
+signoff/lna.toml --release`` (``make release``) at the four corners and 16 mismatch samples at
+tt, started at 13:56 UTC on 2026-12-26 on 53ffb96 (SIGNOFF PASS), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 22 26 16
+
+   * - finding
+     - case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - GT-1
+     - a code set once at test cannot hold the window: one die's gain moves 0.82 dB with supply
+       (ss, -40 C, high passives), the rows leave about 0.6 dB
+     - project row (system_iip3)
+     - the radio sets the code at power-up and when its temperature or supply reading moves; the
+       fixture trims at every corner, crossing and sample, and every RF bench prints both codes
+       (``code =``, ``trim =``); the datasheet states the condition and tables the code
+     - the bank and gain codes in every RF bench's figures (kelvane.touchstone reads both, and
+       fails without ``trim =``, tests/test_touchstone.py); ``make crossings`` (2026-12-26): every
+       crossing finds its codes, gain codes 6 to 18; the samples choose 11 to 13
+     - met; the noise figure at two crossings is listed in signoff/pending
+   * - GT-2
+     - an unbypassed dump line follows X and makes the trim shallow
+     - design aid (blk_trim)
+     - every gate line, tank and dump side, has a bypass MIM of about 17 times its units' gate
+       capacitance (ip/lna_input.sp), drawn beside the row, never over X or TANK
+     - blk_trim in ``make blocks``: the deepest code -8.62 dB against 20 log(19/50) = -8.40 dB at
+       tt, extracted (2026-12-26); with the dump MIMs left out on a scratch copy it reads 1.16 dB
+       short, a slip the trim absorbs on the extracted core (design notes, Gain trim)
+     - met
+   * - GT-3
+     - a guard that also covers the model's error does not fit the window
+     - project row (system_iip3, every corner and sample)
+     - a 0.05 dB guard for the transient's gain against S21 alone (8.05 dB across the band); the
+       model keeps its own rows; where no code meets the bound the search keeps code 0
+     - rows system_iip3 and system_iip3_mismatch: -17.08 to -17.20 dBm over the corners,
+       -17.29 dBm at worst over the samples; func reads 8.20 to 8.35 dB, S21 8.11 dB at least
+     - met, extracted
+   * - GT-4
+     - the steering adds devices to every transient, and lna's CI share was spent
+     - CI time
+     - the search from a guess: three AC runs of the band at every corner after the bank's four;
+       one trimmed tone and one func run timed on a clean copy before switching (121 s and 46 s
+       wall at tt, with another run sharing the machine)
+     - ``.ci/run`` on a clean clone pinned to two cores (README): green in 101.3 minutes on
+       53ffb96 with other runs on the remaining cores for its first 35 minutes, Kelvane-D's
+       unchanged rows 1.5 times their earlier time too
+     - open: over the 90-minute target (a quiet run read lna's rows at the same pace); in
+       signoff/pending
+   * - GT-5
+     - a smaller unit moves the replica's model bin and lnad
+     - LVS, lnad's rows
+     - lna's 3.5 um finger kept, 50 units (19 fixed; 16, 8, 4, 2, 1); lna_bias and what lnad
+       includes unchanged
+     - tests/test_rows.py (19 fixed and 31 pairs make M2's 175 um); KLayout XOR of lnad_core's GDS
+       against the GDS before the change: no difference; ``signoff run`` on lnad.toml and
+       lnad_core.toml in ``.ci/run``
+     - met

@@ -3,7 +3,9 @@
 Kelvane is a 2.4 GHz low-noise amplifier hard IP for the receive path of a Bluetooth radio on
 SKY130. It is an inductively degenerated cascode input stage, a current-mirror bias fed from a
 reference current, a drain LC tank centred by a two-bit MIM bank, and a source-follower buffer
-that drives the mixer (150 fF) and a 50 ohm test port. The blocks are hand-written SPICE on the
+that drives the mixer (150 fF) and a 50 ohm test port. A five-bit gain calibration code on
+static pins T4..T0 steers up to 31 of the cascode's 50 units to VDD, so the radio holds the gain
+inside the system budget's window (8 to about 8.6 dB) at every corner. The blocks are hand-written SPICE on the
 kit's nfet_01v8, pfet_01v8, cap_mim_m3_1, res_high_po and res_generic_po devices, and their
 regular finger rows (20 to 25 identical devices each) are typed out by a short script,
 ip/rows.py, into the ip/*_rows.sp files it generates. The coils are
@@ -16,7 +18,7 @@ design apart is a gate-source MIM (Cex) added to the noise-optimal input device.
 with it the matched stage's transconductance (45 mS), so M1's drain current swing stays inside its
 6.4 mA bias up to the intercept. The device keeps W = 1/(3 w L Cox Rs) = 350 um and the coils
 keep the 50 ohm match. The first cut without Cex read about -8 dBm at tt (a scratch stepped-tone run on
-2026-12-25, schematic); with it the worst corner reads -4.5 dBm in the results below
+2026-12-25, schematic); with it the worst corner reads -4.5 dBm at full gain (the run of 2026-12-25) and -3.2 dBm at the trimmed gain in the results below
 (doc/design-notes.md). `benches/blk_gm3.sp` shows M1 on the compressive side of
 its gm3 null at each corner.
 
@@ -28,8 +30,9 @@ its gm3 null at each corner.
              |  lna_core                                   |
        RFIN  +--Cc--+-- M1 gate, Cex to source       TANK  +--+-- lna_tank: RL and Cfix to VDD,
                     |   (100 unit fingers)                 |  |   bank b0 b1 to VSS, 45 pF Cdec
-            Rb      |   M2 cascode, gate at VC   ----------+  +-- lna_buffer: M3 follower --> RF_OUT
-   lna_bias o-/\/\--+                                               M4 sink (mirror)   150 fF + 50 ohm
+            Rb      |   M2 cascode: 50 units     ----------+  +-- lna_buffer: M3 follower --> RF_OUT
+   lna_bias o-/\/\--+   19 fixed at VC, 31 steered                     M4 sink (mirror)   150 fF + 50 ohm
+                        to VDD by T4..T0 (16 8 4 2 1)
    IREF --> cascode replica: 6 M1 units + dummies under an M2 copy (VB), VC diode, VBSF for M4
         SRC  +-- M1 source --(route L)--Ls-- VSS
 ```
@@ -42,54 +45,67 @@ its gm3 null at each corner.
 | RF_OUT | output | follower output to the mixer (150 fF) and the AC-coupled 50 ohm test port |
 | IREF | input | reference current, 390 uA into the pin; the pin sits at about 0.84 V |
 | B0, B1 | input | bank code, static CMOS levels (code = B0 + 2 B1) |
+| T0 to T4 | input | gain calibration code, static CMOS levels (k = T0 + 2 T1 + 4 T2 + 8 T3 + 16 T4); k steers k of M2's 50 units to VDD, S21 by about 20 log((50-k)/50) |
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
 
 ## Results
 
 Figures from the extracted core (Magic, capacitance only) between the off-core coils, from
-`signoff run signoff/lna.toml` started at 12:26 UTC on 2026-12-25 (the whole run, four corners
-and 16 mismatch samples at tt; SIGNOFF PASS), tabled by `make table`, which picks each row's
-worst corner. The bank code is trimmed at each corner before every RF bench. The model rows
-compare the real-number model, built from the schematic blocks, with the extracted circuit.
-The transient benches were shortened after that run, for CI on two cores; in the
-`.ci/run` of 2026-12-26 on 2e7042c no figure of this table moved by more than 0.06 dB against
-it, and the AC and noise figures not at all (doc/design-notes.md, CI on two cores).
+`signoff run signoff/lna.toml --release` (`make release`, started at 13:56 UTC on 2026-12-26 on 53ffb96; the
+whole run, four corners and 16 mismatch samples at tt, and the planted slips; SIGNOFF PASS). Before
+every RF bench the bench fixture trims the bank code at gain code 0 and then the gain code: the
+largest code whose S21 across the band stays at least 8.05 dB (doc/design-notes.md, Gain trim).
+The radio does the same at power-up and whenever its temperature or supply reading moves (see the
+datasheet, Gain calibration). The model rows compare the real-number model, built from the
+schematic blocks, with the extracted circuit.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|---|
 | bank code chosen | | 0 | 1 | 0 | 0 | |
-| S21, lowest in band (dB) | >= 8 | 10.77 | 9.22 | 11.56 | 12.80 | 9.22 at ss_hot |
-| S21, highest in band (dB) | project: <= 13.5 | 10.99 | 9.29 | 11.74 | 12.93 | 12.93 at ff_cold |
-| S11, highest in band (dB) | <= -7 | -15.5 | -17.5 | -14.4 | -14.6 | -14.4 at ss_cold |
-| NF at 2.44 GHz, from .noise (dB) | <= 5 (stretch 3.5) | 3.30 | 4.15 | 2.64 | 2.40 | 4.15 at ss_hot |
-| IIP3, stepped tone (dBm) | >= -10 (stretch -5) | -2.26 | -2.97 | -4.51 | -1.99 | -4.51 at ss_cold |
-| IIP3, two tones (dBm) | project: >= -10 | -2.20 | -2.88 | -4.51 | -2.08 | -4.51 at ss_cold |
-| input P1dB (dBm) | >= -22 | -12.0 | -12.6 | -14.5 | -12.1 | -14.5 at ss_cold |
-| Rollett K, lowest 10 MHz-10 GHz | > 1 | 48.3 | 51.9 | 62.0 | 42.8 | 42.8 at ff_cold |
+| gain code chosen (of 0 to 31) | | 12 | 5 | 16 | 20 | |
+| S21 at gain code 0, 2.44 GHz (dB) | | 10.93 | 9.22 | 11.73 | 13.02 | |
+| S21, lowest in band (dB) | >= 8 | 8.19 | 8.18 | 8.11 | 8.24 | 8.11 at ss_cold |
+| S21, highest in band (dB) | project: <= 13.5 | 8.45 | 8.23 | 8.24 | 8.32 | 8.45 at tt |
+| S11, highest in band (dB) | <= -7 | -17.4 | -19.4 | -16.1 | -16.8 | -16.1 at ss_cold |
+| NF at 2.44 GHz, from .noise (dB) | <= 5 (stretch 3.5) | 4.54 | 4.73 | 4.17 | 4.48 | 4.73 at ss_hot |
+| IIP3, stepped tone (dBm) | >= -10 (stretch -5) | -1.37 | -2.61 | -3.21 | -0.66 | -3.21 at ss_cold |
+| IIP3, two tones (dBm) | project: >= -10 | -1.26 | -2.54 | -3.17 | -0.58 | -3.17 at ss_cold |
+| system cascade with a -8.7 dBm mixer (dBm) | project: >= -17.5 | -17.20 | -17.08 | -17.09 | -17.11 | -17.20 at tt |
+| input P1dB (dBm) | >= -22 | -10.8 | -12.2 | -12.9 | -9.7 | -12.9 at ss_cold |
+| Rollett K, lowest 10 MHz-10 GHz | > 1 | 80.4 | 90.6 | 108.7 | 70.5 | 70.5 at ff_cold |
 | abs(Delta), highest 10 MHz-10 GHz | < 1 | 0.53 | 0.48 | 0.53 | 0.63 | 0.63 at ff_cold |
-| whole-circuit transient gain (dB) | >= 8 | 10.91 | 9.26 | 11.68 | 12.89 | 9.26 at ss_hot |
-| supply current, idle (mA) | <= 14 at tt | 12.06 | | | | |
-| smallest bank step (%) | project: >= 3 | 5.39 | 5.22 | 5.47 | 5.54 | 5.22 at ss_hot |
-| model S21 at 2.44 GHz (dB) | >= 8 | 11.13 | 9.63 | 11.85 | 13.02 | 9.63 at ss_hot |
-| model S21 error (dB) | <= 1 | 0.22 | 0.36 | 0.15 | 0.11 | 0.36 at ss_hot |
-| model IIP3 error (dB) | <= 1 | 0.07 | 0.06 | 0.20 | 0.13 | 0.20 at ss_cold |
+| whole-circuit transient gain (dB) | >= 8 | 8.35 | 8.22 | 8.20 | 8.30 | 8.20 at ss_cold |
+| supply current, idle (mA) | <= 14 at tt | 12.07 | | | | |
+| smallest bank step (%) | project: >= 3 | 5.41 | 5.22 | 5.49 | 5.58 | 5.22 at ss_hot |
+| model S21 at 2.44 GHz (dB) | >= 8 | 8.46 | 8.40 | 8.36 | 8.37 | 8.36 at ss_cold |
+| model S21 error (dB) | <= 1 | 0.11 | 0.17 | 0.14 | 0.06 | 0.17 at ss_hot |
+| model IIP3 error (dB) | <= 1 | 0.00 | 0.19 | 0.02 | 0.22 | 0.22 at ff_cold |
 
-Under mismatch at tt (16 fixed-seed samples) S21 stays between 10.52 and 11.00 dB, IIP3 between
--2.95 and -1.81 dBm, and the supply current between 11.21 and 12.84 mA. The stretch noise figure
-of 3.5 dB is missed at ss_hot (three attempts in doc/design-notes.md). The drawn core
-(180 x 273 um, mostly MIM) passes DRC in KLayout and Magic and LVS in
-`signoff run signoff/lna_core.toml`. The two planted circuit slips are caught (the narrow gate
-stopper by model_gain, the bank switch tied to its drain by bank_step), and so is the layout
-slip (by LVS). `signoff/pending` lists every open item with its reason, and CI prints it.
+The system cascade is 10 log(1/(1/IIP3 + G/0.135 mW)) from the stepped tone, G its gain at
+2.44 GHz: the specification's allocation, -17.5 dBm across lna and a -8.7 dBm mixer. Under mismatch
+at tt (16 fixed-seed samples, each trimming itself to gain code 11, 12 or 13) S21 stays between
+8.07 and 8.28 dB, IIP3 between -2.08 and -1.13 dBm, the cascade between -17.29 and -17.08 dBm, and
+the supply current between 10.93 and 12.51 mA. The trim costs noise: the gain it removes weighs
+the tank and the follower more, so the noise figure reads 4.17 to 4.73 dB against 2.40 to 4.15 dB
+untrimmed (the run of 2026-12-25), inside the 5 dB row; the stretch noise figure of 3.5 dB is
+missed at every corner (doc/design-notes.md, Stretch noise figure). At two crossings of the
+specification's ranges outside the locked corners the noise figure reads 5.11 and 5.30 dB, listed
+in `signoff/pending`. The drawn core (180 x 309 um, mostly MIM) passes DRC in KLayout and Magic and
+LVS in `signoff run signoff/lna_core.toml`. The three planted circuit slips are caught (the narrow
+gate stopper by model_gain, the bank switch tied to its drain by bank_step, the trim's 16-unit group
+drawn with its dump fingers on the tank by system_iip3 at ff_cold), and so is the layout slip (by
+LVS). `signoff/pending` lists every open item with its reason, and CI prints it.
 
 ## Real-number model
 
 model/lna_model.sv carries the gain a1, a third-order term a3 with its phase, held flat past its
-peak, and seeded input-referred noise, on complex envelopes. The model bench (`model` in
-signoff/lna.toml, kelvane.model) writes its parameters at each corner from the blocks simulated
-apart, runs its two-tone bench in Icarus, and compares its S21 and intercept with the whole
-extracted circuit. The datasheet lists the parameters per corner.
+peak, and seeded input-referred noise, on complex envelopes, one entry for each of the 32 gain
+codes, which it takes on its port t (an X or Z there drives valid low). The model bench (`model`
+in signoff/lna.toml, kelvane.model) writes its parameters at each corner from the blocks
+simulated apart, the input block at each code, runs its two-tone bench in Icarus at the code the
+whole circuit trimmed, and compares its S21 and intercept with the whole extracted circuit. The
+datasheet lists the parameters per corner.
 
 ## Kelvane-D (lnad): the differential variant with a gain step
 
@@ -246,9 +262,11 @@ figure to the specification's limits in `signoff/lna.limits.toml`, an unchanged 
 locked file. The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff/lna_core.toml` signs off the drawn core alone (DRC, LVS, extraction and its S21 row) and
-`signoff/lna.toml` holds the whole specification; both end SIGNOFF PASS. The stretch noise figure
-is printed as missed and gates nothing, and the system item in `signoff/pending` is the
-project's own. `signoff/lnad.toml` holds Kelvane-D's rows, which are the project's own and have
+`signoff/lna.toml` holds the whole specification and the project's own rows, the system cascade
+among them; both end SIGNOFF PASS, and both pass their release bars (`make release`, which runs
+`signoff run --release` on each, not part of CI; SIGNOFF PASS on 2026-12-26). The stretch noise
+figure is printed as missed and gates nothing. The two items in `signoff/pending`, the noise figure
+at two crossings and the two-core CI time, are the project's own and are printed by CI. `signoff/lnad.toml` holds Kelvane-D's rows, which are the project's own and have
 no locked file, on lna's corners and on the extracted core, and `signoff/lnad_core.toml` signs
 off its drawn core alone; both end SIGNOFF PASS.
 
@@ -261,9 +279,10 @@ off its drawn core alone; both end SIGNOFF PASS.
 | `make lef` | the LEF abstracts of both cores by Magic, build/lef/lna_core.lef and lnad_core.lef |
 | `make test` | the measurement code's tests (pytest), the model's self-checking bench in Icarus, the GDS and LEF, then `signoff run` on each configuration in signoff/; this is the CI command |
 | `make table` | every row at the four corners with its worst, from the last `signoff run signoff/lna.toml` |
-| `make blocks` | the block benches at the four corners: mirror ratios, gm3 against bias (both on the schematic), tank centres (extracted) |
+| `make blocks` | the block benches at the four corners: mirror ratios, gm3 against bias (both on the schematic), tank centres (extracted); and S21 at each gain code at tt (extracted) |
+| `make release` | `signoff run --release` on signoff/lna.toml and signoff/lna_core.toml, the release bars (not part of `make test`) |
 | `make twotone` | two tones at 2.440 and 2.450 GHz at tt, on the extracted core |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (benches/crossings.toml); every crossing runs, and the target fails at the end if any missed a row |
 | `make picture` | doc/lna_core_layout.png and doc/lnad_core_layout.png from the GDS |
 | `make plots RUN="..."` | the datasheet's curves (doc/plots/) from the last `signoff run signoff/lna.toml`; RUN names that run |
 | `make model-check` | the real-number models' self-checking benches in Icarus, lna's and Kelvane-D's (part of `make test`) |
@@ -283,29 +302,38 @@ Verilog where it is missing and the packages of requirements.txt, and runs `make
 signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machine.
 
 A machine that runs CI may have two cores, and CI's limit is 120 minutes, so the two-core run is
-kept under 90. Both runs below are `.ci/run` on a clean clone of 2e7042c with an empty HOME on
-2026-12-26, each with 253 tests passed and all four configurations SIGNOFF PASS, with the same
-figures:
+to stay under 90. The runs below are `.ci/run` on a clean clone with an empty HOME on
+2026-12-26, each with 285 tests passed and all four configurations SIGNOFF PASS:
 
 | run | whole | tests | lna's rows | lna's slips | Kelvane-D's rows | Kelvane-D's slip |
 |---|---|---|---|---|---|---|
-| eight cores | 20.7 min | 111 s | 302 s | 112 s | 610 s | 26 s |
-| pinned to two cores (`taskset -c 0,1 bash .ci/run`, so signoff runs two workers) | 66.0 min | 99 s | 998 s | 356 s | 2364 s | 44 s |
+| eight cores, on 2e7042c, before the gain code (253 tests) | 20.7 min | 111 s | 302 s | 112 s | 610 s | 26 s |
+| pinned to two cores, on 2e7042c, before the gain code (253 tests) | 66.0 min | 99 s | 998 s | 356 s | 2364 s | 44 s |
+| pinned to two cores, on 53ffb96, with the gain code; other runs on the remaining six cores for its first 35 minutes | 101.3 min | 156 s | 1536 s | 571 s | 3586 s | 67 s |
+| eight cores, on 6e987bf, with the gain code | 43.2 min | 143 s | 630 s | 345 s | 1295 s | 49 s |
 
-lna_core's and lnad_core's checks with their slips take under a minute each. In the two-core run
-Kelvane-D's model bench took about 9 minutes a corner, most of it the whole circuit's stepped
-tones and the input pair's block tone. Before the transients were shortened, the two-core run took
-125.5 minutes on 00ea162 (with other runs on the remaining six cores); doc/design-notes.md (CI on
-two cores) gives what was shortened and every row's figure before and after.
+(`taskset -c 0,1 bash .ci/run`, so signoff runs two workers.) **The two-core run is over the
+90-minute target with the gain code**, and stands in signoff/pending: a second run on 1a8d006 with
+nothing else on the machine read lna's rows in 1562 s against 1536 s (it was stopped after lna's
+rows, to free the machine for the eight-core run), so the other runs did not
+set the pace. lna_core's and lnad_core's checks
+with their slips take under a minute each. Kelvane-D's rows, whose circuit the gain code did not
+change, took 3586 s in the run on 53ffb96 against 2364 s on 2e7042c, so the machine of the later
+runs appears about 1.5 times slower; lna's rows and slips grew in about the same ratio (1354 to 2107 s), with the steering's
+devices in every transient, its AC searches and the trim slip's four tone runs. The eight-core
+run with the gain code took 43.2 minutes, against 20.7 on the earlier machine. Before the
+transients were shortened, the two-core run took 125.5 minutes on 00ea162 (with other runs on
+the remaining six cores); doc/design-notes.md (CI on two cores) gives what was shortened and
+every row's figure before and after.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| ip/ | one hand-written subcircuit a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_core, lna_coil (with the off-core coils and routes), lna, and Kelvane-D's lnad_input, lnad_bias, lnad_tank, lnad_buffer, lnad_core, lnad; the finger rows in *_rows.sp are generated by ip/rows.py, and say so |
+| ip/ | one hand-written subcircuit a file: lna_input, lna_bias, lna_tank, lna_buffer, lna_core, lna_coil (with the off-core coils and routes), lna, and Kelvane-D's lnad_input, lnad_bias, lnad_tank, lnad_buffer, lnad_core, lnad, with the gate drivers that both products' steering uses (lnad_drivers); the finger rows in *_rows.sp, lna's steering groups among them (lna_steer_rows.sp), are generated by ip/rows.py, and say so |
 | model/ | lna_model.sv and lnad_model.sv, the real-number SystemVerilog models, each with its two-tone bench and its self-checking bench |
 | layout/ | draw.py, the drawing primitives; lna_core.py and lnad_core.py, the klayout.db scripts that draw the cores, lnad_core's half (lnad_half.py) and tank (lnad_tank.py); core_png.py, the pictures |
-| benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_*, the crossings configuration, and Kelvane-D's decks lnad_* on their own fixture, its model bench's block decks lnad_model_* among them |
+| benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_* (blk_trim the gain code's steps), the crossings configuration, and Kelvane-D's decks lnad_* on their own fixture, its model bench's block decks lnad_model_* among them |
 | kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model benches (kelvane.model, kelvane.lnad_model), the datasheet plots (kelvane.plots), mixed-mode S-parameters and gain steps (kelvane.mixedmode, kelvane.lnad_sp), the step bench's settling (kelvane.step), the stage bench (kelvane.stage) and the Touchstone files (kelvane.touchstone) |
 | tests/ | pytest tests; tests/cases/ holds the decks they run, tests/faults/ the planted slips |
 | signoff/ | the sign-off configurations (lna.toml, lna_core.toml, lnad.toml, lnad_core.toml), the locked limits and the pending list |

@@ -2,21 +2,19 @@
 
 Kelvane is a single-ended 2.4 GHz low-noise amplifier for the receive path of a Bluetooth radio
 on SKY130. It takes a 50 ohm antenna port and drives the mixer input (150 fF) beside a 50 ohm
-test port. The gain is centred by a two-bit capacitor bank that the radio trims at start-up.
+test port. The gain is centred by a two-bit capacitor bank and held inside the system budget's
+window by a five-bit gain calibration code, both set by the radio at power-up and when its
+temperature or supply reading moves.
 Its differential variant with a four-setting gain step, Kelvane-D (lnad), has its own section
 at the end.
 
 Every figure of lna below comes from the core extracted from its drawing (Magic, capacitance
 only) between the off-core coils and the route estimates of ip/lna.sp, from
-`signoff run signoff/lna.toml` started at 12:26 UTC on 2026-12-25 (SIGNOFF PASS), unless a table
-names another run. The transient benches were shortened after that run, for CI on two cores; in
-the `.ci/run` of 2026-12-26 on 2e7042c no figure of lna's tables in dB or dBm moved by more than
-0.06 dB against it, the model's abs(a3) by at most 0.6 % and its phase by at most 1.2 degrees,
-and the AC and noise figures not at all (doc/design-notes.md, CI on two cores). Noise figures
-come from ngspice's `.noise` analysis at 2.44 GHz, referred to a 290 K source. The model's
-figures come from the real-number model, whose parameters the model bench takes from the
-schematic blocks (each with the extracted wiring of its own nets). The worst column is picked by
-kelvane.corners through `make table`.
+`signoff run signoff/lna.toml --release` (`make release`) started at 13:56 UTC on 2026-12-26 on 53ffb96
+(SIGNOFF PASS), unless a table names another run. Noise figures come from ngspice's `.noise`
+analysis at 2.44 GHz, referred to a 290 K source. The model's figures come from the real-number
+model, whose parameters the model bench takes from the schematic blocks (each with the extracted
+wiring of its own nets). The worst column is picked by kelvane.corners.
 
 ## Pins
 
@@ -28,6 +26,7 @@ kelvane.corners through `make table`.
 | RF_OUT | met4, right edge | output | follower output to the mixer (150 fF) and the AC-coupled 50 ohm test port |
 | IREF | met4, lower edge | input | reference current, 390 uA into the pin; the pin sits at about 0.84 V |
 | B0, B1 | met2, right edge | input | bank code, static CMOS levels (code = B0 + 2 B1) |
+| T0 to T4 | met2, lower edge (x 101.9 to 103.9 um, 0.5 um pitch) | input | gain calibration code, static CMOS levels (k = T0 + 2 T1 + 4 T2 + 8 T3 + 16 T4); set by the radio (section Gain calibration) |
 | VDD | met4, left edge | supply | 1.62 to 1.98 V |
 | VSS | met3, the ring round the core | ground | |
 
@@ -40,42 +39,42 @@ kelvane.corners through `make table`.
 | reference current into IREF | 390 uA |
 | band | 2.400 to 2.4835 GHz |
 | off-core coils | Lg 7.3 nH, Ls 0.56 nH (with 20 pH of on-chip route, 0.58 nH), Ld 1.2 nH, Q of 10 at 2.4 GHz |
-| core area | 180.0 x 273.2 um = 49176 um2 (drawn, with its VSS ring; not binding) |
+| core area | 180.0 x 309.2 um = 55656 um2 (drawn, with its VSS ring; not binding) |
 
 ## Characterised figures
 
-The bank code is trimmed at each corner before every RF bench.
+Before every RF bench the bench fixture trims the bank code at gain code 0, then the gain code
+(section Gain calibration).
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | worst | unit | source |
 |---|---|---|---|---|---|---|---|---|
 | corner (process, VDD, temperature, poly and MIM) | | tt, 1.80 V, 27 C | ss, 1.62 V, 85 C, low | ss, 1.62 V, -40 C, high | ff, 1.98 V, -40 C, high | | | |
 | bank code after the trim | | 0 | 1 | 0 | 0 | | | extracted |
-| S21, lowest in band | >= 8 | 10.77 | 9.22 | 11.56 | 12.80 | 9.22 at ss_hot | dB | extracted |
-| S21, highest in band | project: <= 13.5 | 10.99 | 9.29 | 11.74 | 12.93 | 12.93 at ff_cold | dB | extracted |
-| S11, highest in band | <= -7 | -15.5 | -17.5 | -14.4 | -14.6 | -14.4 at ss_cold | dB | extracted |
-| noise figure at 2.44 GHz | <= 5 (stretch 3.5) | 3.30 | 4.15 | 2.64 | 2.40 | 4.15 at ss_hot | dB | extracted, .noise |
-| input IP3, stepped single tone | >= -10 (stretch -5) | -2.26 | -2.97 | -4.51 | -1.99 | -4.51 at ss_cold | dBm | extracted |
-| input IP3, two tones 2.440/2.450 GHz | project: >= -10 | -2.20 | -2.88 | -4.51 | -2.08 | -4.51 at ss_cold | dBm | extracted |
-| input 1 dB compression | >= -22 | -12.0 | -12.6 | -14.5 | -12.1 | -14.5 at ss_cold | dBm | extracted |
-| Rollett K, lowest 10 MHz to 10 GHz | > 1 | 48.3 | 51.9 | 62.0 | 42.8 | 42.8 at ff_cold | | extracted |
+| gain code after the trim | | 12 | 5 | 16 | 20 | | | extracted |
+| S21, lowest in band | >= 8 | 8.19 | 8.18 | 8.11 | 8.24 | 8.11 at ss_cold | dB | extracted |
+| S21, highest in band | project: <= 13.5 | 8.45 | 8.23 | 8.24 | 8.32 | 8.45 at tt | dB | extracted |
+| S11, highest in band | <= -7 | -17.4 | -19.4 | -16.1 | -16.8 | -16.1 at ss_cold | dB | extracted |
+| noise figure at 2.44 GHz | <= 5 (stretch 3.5) | 4.54 | 4.73 | 4.17 | 4.48 | 4.73 at ss_hot | dB | extracted, .noise |
+| input IP3, stepped single tone | >= -10 (stretch -5) | -1.37 | -2.61 | -3.21 | -0.66 | -3.21 at ss_cold | dBm | extracted |
+| input IP3, two tones 2.440/2.450 GHz | project: >= -10 | -1.26 | -2.54 | -3.17 | -0.58 | -3.17 at ss_cold | dBm | extracted |
+| system cascade with a -8.7 dBm mixer | project: >= -17.5 | -17.20 | -17.08 | -17.09 | -17.11 | -17.20 at tt | dBm | extracted |
+| input 1 dB compression | >= -22 | -10.8 | -12.2 | -12.9 | -9.7 | -12.9 at ss_cold | dBm | extracted |
+| Rollett K, lowest 10 MHz to 10 GHz | > 1 | 80.4 | 90.6 | 108.7 | 70.5 | 70.5 at ff_cold | | extracted |
 | abs(Delta), highest 10 MHz to 10 GHz | < 1 | 0.53 | 0.48 | 0.53 | 0.63 | 0.63 at ff_cold | | extracted |
-| whole-circuit transient gain | >= 8 | 10.91 | 9.26 | 11.68 | 12.89 | 9.26 at ss_hot | dB | extracted |
-| supply current, idle | <= 14 at tt | 12.06 | | | | | mA | extracted |
-| smallest bank step | project: >= 3 | 5.39 | 5.22 | 5.47 | 5.54 | 5.22 at ss_hot | % | extracted |
-| model S21 at 2.44 GHz | >= 8 | 11.13 | 9.63 | 11.85 | 13.02 | 9.63 at ss_hot | dB | model |
-| model S21 against the circuit's | <= 1 | 0.22 | 0.36 | 0.15 | 0.11 | 0.36 at ss_hot | dB | model, extracted |
-| model two-tone IIP3 against the circuit's stepped-tone fit | <= 1 | 0.07 | 0.06 | 0.20 | 0.13 | 0.20 at ss_cold | dB | model, extracted |
+| whole-circuit transient gain | >= 8 | 8.35 | 8.22 | 8.20 | 8.30 | 8.20 at ss_cold | dB | extracted |
+| supply current, idle | <= 14 at tt | 12.07 | | | | | mA | extracted |
+| smallest bank step | project: >= 3 | 5.41 | 5.22 | 5.49 | 5.58 | 5.22 at ss_hot | % | extracted |
+| model S21 at 2.44 GHz | >= 8 | 8.46 | 8.40 | 8.36 | 8.37 | 8.36 at ss_cold | dB | model |
+| model S21 against the circuit's | <= 1 | 0.11 | 0.17 | 0.14 | 0.06 | 0.17 at ss_hot | dB | model, extracted |
+| model two-tone IIP3 against the circuit's stepped-tone fit | <= 1 | 0.00 | 0.19 | 0.02 | 0.22 | 0.22 at ff_cold | dB | model, extracted |
 
-Under mismatch (16 fixed-seed samples at tt) S21 stays between 10.52 and 11.00 dB, the input IP3
-between -2.95 and -1.81 dBm and the supply current between 11.21 and 12.84 mA. The stretch noise
-figure of 3.5 dB is missed at ss_hot; the design notes record three attempts at it (section
-Stretch noise figure). The func bench has since been given coarser steps while idle; run again at
-the four corners with `signoff sim signoff/lna.toml func` (2026-12-25) it reads the same idle
-currents and the same gains within 0.003 dB.
-
-The extracted two-tone run at typical (`make twotone`, tones of -30 dBm at 2.440 and 2.450 GHz,
-2026-12-25) reads an input IP3 of -2.20 dBm, with the third-order products at -55.8 and
--55.6 dBc, as the twotone bench does in the sign-off run.
+Under mismatch (16 fixed-seed samples at tt, each trimming its own gain code: 11 in four samples,
+12 in eleven, 13 in one) S21 stays between 8.07 and 8.28 dB, the input IP3 between -2.08 and
+-1.13 dBm, the system cascade between -17.29 and -17.08 dBm and the supply current between 10.93
+and 12.51 mA. The trim raises the noise figure, since the gain it removes weighs the tank and the
+follower more: 4.17 to 4.73 dB against 2.40 to 4.15 dB at gain code 0 (the run of 2026-12-25,
+before the trim). The stretch noise figure of 3.5 dB is missed at every corner; the design notes
+record three attempts at it (section Stretch noise figure).
 
 ## Curves
 
@@ -90,8 +89,9 @@ extracted core, and names that run under its title.
 
 ![Stability](plots/stability.png)
 
-The stepped-tone plot shows the output fundamental at each step, the fitted small-signal line
-and the third-order line from the fit's a3, their intercept, and the input 1 dB point. Rollett K
+The stepped-tone plot shows tt beside the corner of the lowest IIP3 (ss_cold), where the
+linearity rows are decided: the output fundamental at each step, the fitted small-signal line and
+the third-order line from the fit's a3, their intercept, and the input 1 dB point. Rollett K
 is lowest near 0.65 GHz, below the band, where the drain tank and the gate network are both far
 from resonance.
 
@@ -99,7 +99,7 @@ from resonance.
 
 `make touchstone` writes the S-parameters of the last `signoff run signoff/lna.toml` into
 build/touchstone/, one two-port file a corner (lna_CORNER.s2p, 10 MHz to 10 GHz, 50 ohm, at the
-corner's trimmed bank code, which the file's comment names), for the radio's system simulation.
+corner's trimmed bank and gain codes, which the file's comment names), for the radio's system simulation.
 They are written from the same port runs as the sp bench's figures and are not committed. Where
 a `signoff run signoff/lnad.toml` exists the target also writes Kelvane-D's single-ended
 four-ports, lnad_CORNER_gN.s4p for each gain setting N, with the port order RF_INP, RF_INN,
@@ -107,75 +107,98 @@ RF_OUTP, RF_OUTN in the comment.
 
 ## Real-number model
 
-model/lna_model.sv is a memoryless complex-envelope model of the LNA at its trimmed code, for
-system simulation. Its input is the source EMF behind 50 ohm and its output the voltage at
-RF_OUT into 150 fF and the 50 ohm port, both as envelopes in volts peak about the carrier:
+model/lna_model.sv is a memoryless complex-envelope model of the LNA, for system simulation, with
+the gain code as its port t ({T4..T0}). Its input is the source EMF behind 50 ohm and its output
+the voltage at RF_OUT into 150 fF and the 50 ohm port, both as envelopes in volts peak about the
+carrier:
 
-    y = a1 x + (3/4) a3 |x|^2 x
+    y = a1[t] x + (3/4) a3[t] |x|^2 x
 
-held flat past the peak of |y|, with Gaussian input-referred noise of density e_n^2 added to x
-from a seeded stream. S21 = 2 |a1|. It reads a1, a3 and e_n^2 from a parameter file (code, a1_re,
-a1_im, a3_re, a3_im, en2, one a line) and samples on each rising clock edge at SAMPLE_HZ. The
-model bench writes that file at each corner from the blocks simulated apart: Gm of the input
-stage with its coils from the 50 ohm port (drain held at VDD), the tank's impedance at each code
-with the stage's output admittance and the follower's input admittance across it, the follower's
-gain into its load, the stepped tones of the stage and of the follower at the tank amplitude
-each step reaches, and the three blocks' noise from `.noise`. The bench trims the code on the
-composed blocks. Its parameters in the sign-off run:
+held flat past the peak of |y|, with Gaussian input-referred noise of density e_n^2[t] added to
+x from a seeded stream. S21 = 2 |a1[t]|. An X or Z on t drives valid low for that sample. It
+reads a parameter file (the bank code, the trimmed gain code, then one line a gain code t with
+a1, a3 and e_n^2) and samples on each rising clock edge at SAMPLE_HZ. The model bench writes that
+file at each corner from the blocks simulated apart: Gm of the input stage with its coils from
+the 50 ohm port at each gain code (drain held at VDD), so that Gm[t]/Gm[0] is the share of M1's
+current the code leaves on the tank; the tank's impedance at each bank code behind the supply
+route, with the stage's output admittance and the follower's input admittance across it and the
+dumped current's return through VDD; the follower's gain into its load; the stepped tones of the
+stage and of the follower at the tank amplitude each step reaches; and the three blocks' noise
+from `.noise`. The whole circuit's run gives the bank and gain codes, and the model's two-tone
+bench runs at that gain code. Its parameters in the sign-off run:
 
 | parameter | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|
-| code | 0 | 1 | 0 | 0 | |
-| Gm of the input stage | 52.4 | 49.4 | 52.4 | 56.0 | mS |
-| drain impedance | 54.0 | 50.4 | 59.7 | 58.9 | ohm |
+| bank code, gain code | 0, 12 | 1, 5 | 0, 16 | 0, 20 | |
+| Gm of the input stage at the gain code | 52.3 | 49.3 | 52.3 | 55.9 | mS |
+| share of M1's current on the tank, Gm[t]/Gm[0] | 0.762 | 0.901 | 0.683 | 0.603 | |
+| drain impedance | 52.2 | 48.7 | 58.6 | 57.2 | ohm |
 | follower gain | 0.637 | 0.608 | 0.626 | 0.680 | |
-| model S21 (2 abs(a1)) | 11.13 | 9.63 | 11.85 | 13.02 | dB |
-| abs(a3) | 10.2 | 9.7 | 17.4 | 11.5 | 1/V^2 |
-| phase of a3 against a1 | -162.5 | -165.6 | -161.3 | -159.0 | degrees |
-| input-referred noise e_n | 0.93 | 1.10 | 0.81 | 0.76 | nV/sqrt(Hz) |
-| model noise figure | 3.20 | 3.99 | 2.60 | 2.38 | dB |
-| model two-tone IIP3 (Icarus) | -2.33 | -2.89 | -4.31 | -1.90 | dBm |
-| the circuit's stepped-tone IIP3 | -2.26 | -2.95 | -4.50 | -2.03 | dBm |
+| model S21 (2 abs(a1)) at the gain code | 8.46 | 8.40 | 8.36 | 8.37 | dB |
+| model S21 at gain codes 0 and 31 | 11.05, 2.36 | 9.40, 0.62 | 11.89, 3.34 | 13.10, 4.48 | dB |
+| abs(a3) | 5.98 | 7.55 | 8.98 | 4.79 | 1/V^2 |
+| phase of a3 against a1 | -160.5 | -164.4 | -159.6 | -156.9 | degrees |
+| input-referred noise e_n | 1.19 | 1.22 | 1.11 | 1.19 | nV/sqrt(Hz) |
+| model noise figure | 4.41 | 4.58 | 4.07 | 4.42 | dB |
+| model two-tone IIP3 (Icarus) | -1.36 | -2.41 | -3.18 | -0.45 | dBm |
+| the circuit's stepped-tone IIP3 | -1.37 | -2.60 | -3.20 | -0.68 | dBm |
 
 The model's noise figure is an estimate from the blocks' `.noise` runs; the circuit's own is in
-the table above. `make model-check` runs the model's self-checking bench in Icarus against the
-closed forms of its equations (gain, intercept, clamp, noise variance, reset and unknown
-outputs).
+the table above. Over all 32 codes the model's S21 stays within 0.08 to 0.18 dB of the circuit's
+(codes_err_db of the model bench). `make model-check` runs the model's self-checking bench in
+Icarus against the closed forms of its equations (gain at several codes, intercept, clamp, noise
+variance, reset, unknown codes and outputs).
 
-## Gain and the mixer
+## Gain calibration
 
 The system budget asks for -17.5 dBm of input IP3 across the LNA and the mixer, with
-1/IIP3_sys = 1/IIP3_lna + G/IIP3_mixer in milliwatts and G the LNA's gain. Kelvane's gain reaches
-12.9 dB at ff_cold, so the mixer must reach the IIP3 below at each corner. The plan's -8.7 dBm
-mixer serves only ss_hot, and it would need at most 8.6 dB of LNA gain at every corner. The
-design notes (section Gain spread) price a bias that tracks the poly and the mobility.
+1/IIP3_sys = 1/IIP3_lna + G/IIP3_mixer in milliwatts and G the LNA's gain; with the budget's
+-8.7 dBm mixer that allows at most about 8.6 dB of LNA gain, while S21 must stay at least 8 dB
+across the band. Untrimmed, the gain spans 9.2 to 13.0 dB over the corners, and one die's gain
+moves 0.8 dB with supply alone (ss devices at -40 C with high passives read 11.56-11.74 dB at
+1.62 V and 12.38 dB at 1.98 V before the trim). A code set once at test therefore cannot hold the
+window: **the radio sets the gain code at power-up and again whenever its temperature or supply
+reading moves**, after the bank code, as the benches do at every corner, crossing and mismatch
+sample:
 
-| corner | highest S21 (dB) | LNA IIP3 (dBm) | mixer IIP3 needed (dBm) |
-|---|---|---|---|
-| tt | 10.99 | -2.26 | -6.4 |
-| ss_hot | 9.29 | -2.97 | -8.1 |
-| ss_cold | 11.74 | -4.51 | -5.5 |
-| ff_cold | 12.93 | -1.99 | -4.5 |
+1. with T4..T0 at 0, the bank code B1 B0 of the highest S21 at 2.44 GHz;
+2. then the largest gain code k whose S21 across 2.400-2.4835 GHz stays at least 8.05 dB (8 dB
+   and a 0.05 dB guard for the transient's gain against S21); where code 0 misses it, code 0.
+
+Code k steers k of M2's 50 units to VDD, S21 by about 20 log((50-k)/50), 0.18 dB a step at
+code 0 and 0.30 dB at code 20, monotonic by construction. The codes the benches chose, and the
+cascade at each:
+
+| corner | bank code | gain code | S21 at code 0, 2.44 GHz (dB) | S21 in band, trimmed (dB) | LNA IIP3 (dBm) | cascade with a -8.7 dBm mixer (dBm) | mixer IIP3 for -17.5 dBm (dBm) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 12 | 10.93 | 8.19 to 8.45 | -1.37 | -17.20 | -9.0 |
+| ss_hot | 1 | 5 | 9.22 | 8.18 to 8.23 | -2.61 | -17.08 | -9.1 |
+| ss_cold | 0 | 16 | 11.73 | 8.11 to 8.24 | -3.21 | -17.09 | -9.1 |
+| ff_cold | 0 | 20 | 13.02 | 8.24 to 8.32 | -0.66 | -17.11 | -9.1 |
+
+The 16 mismatch samples at tt chose codes 11 to 13. At the crossings of the specification's
+ranges the codes run from 6 to 18 (next section).
 
 ## Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
-ranges (`make crossings` and `signoff sim benches/crossings.toml tone --corner CORNER`,
-2026-12-25, extracted; the mirror bench on the schematic since it reads device currents). Every
-row of the specification holds there, and every block works. They were run before the
-schematics' finger rows were written one device a finger; that change leaves the extracted
-figures as they were, while the mirror ratios below come from the earlier schematic. The worst
-figures there are:
+ranges, with the bank and gain codes trimmed at each (`make crossings`, and `signoff sim
+benches/crossings.toml tone --corner CORNER` at the three crossings likeliest to hurt linearity,
+2026-12-26, extracted; the mirror bench on the schematic since it reads device currents). Every
+crossing found its codes (gain codes 6 to 18) and every block works. Every row of the
+specification holds there except the noise figure at two crossings, listed in signoff/pending.
+The worst figures there are:
 
 | figure | worst crossing | value |
 |---|---|---|
-| S21, lowest in band | ff, 1.62 V, 85 C, low passives | 9.35 dB |
-| S21, highest in band | ss, 1.98 V, -40 C, high passives | 12.38 dB |
-| S11, highest in band | ff, 1.62 V, 85 C, high passives | -12.6 dB |
-| noise figure | ff, 1.62 V, 85 C, low passives | 3.97 dB |
-| input IP3 | ss, 1.62 V, -40 C, low passives | -3.99 dBm |
-| Rollett K, lowest | ff, 1.98 V, -40 C, low passives | 32.4 |
-| I(M1)/(100/6 IREF) | ss, 1.62 V, -40 C, low passives | 0.970 |
+| S21, lowest in band | ss, 1.62 V, -40 C, low passives | 8.06 dB |
+| S21, highest in band | ss, 1.98 V, -40 C, high passives | 8.36 dB |
+| S11, highest in band | ff, 1.62 V, 85 C, high passives | -13.9 dB |
+| noise figure | ss, 1.62 V, 85 C, high passives | 5.30 dB, above the 5 dB row (and 5.11 dB with ff devices there) |
+| input IP3 | ss, 1.62 V, -40 C, low passives | -3.47 dBm |
+| system cascade with a -8.7 dBm mixer | ss, 1.62 V, -40 C, low passives | -17.00 dBm |
+| Rollett K, lowest | ff, 1.98 V, -40 C, low passives | 53.5 |
+| I(M1)/(100/6 IREF) | ss, 1.62 V, -40 C, low passives | 0.969 |
 | M1 V_DS | ss, 1.62 V, -40 C, low passives | 0.26 V |
 
 ## Bias and start-up
@@ -190,38 +213,49 @@ corners, so the idle current is read from 700 to 800 ns and the tone follows at 
 
 ## Block benches
 
-From `make blocks` on 2026-12-25, after the schematics' rows were written one device a finger:
-blk_mirror and blk_gm3 on the schematic, since they read device currents and inner nodes, and
-blk_tank on the extracted core. These are design aids and gate nothing, except blk_tank's
-smallest step, which row bank_step holds in the sign-off run.
+These are design aids and gate nothing, except blk_tank's smallest step, which row bank_step
+holds in the sign-off run. With the gain trim, on 2026-12-26 (`signoff sim signoff/lna.toml
+BENCH --corner CORNER`, the runs of `make blocks`): blk_mirror on the schematic, since it reads
+device currents, blk_tank and blk_trim on the extracted core, each at the codes its fixture
+trimmed, and blk_gm3 on the schematic at tt. blk_gm3 at the other three corners is from
+`make blocks` on 2026-12-25, before the trim; M1 and its bias are the same circuit, and at tt the
+run of 2026-12-26, tabled here, reads the stage's Gm 0.1 mS below that run and the rest the same
+to the printed digits.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|
-| I(M1) / (100/6 IREF) | 0.990 | 0.976 | 0.980 | 1.027 | |
-| I(M4) / (40 I(M4R)) | 0.988 | 0.968 | 0.968 | 1.003 | |
-| follower current I(M4) | 5.29 | 4.67 | 4.52 | 6.39 | mA |
-| M1 V_DS, M1 replica V_DS | 0.389, 0.343 | 0.367, 0.337 | 0.258, 0.232 | 0.395, 0.332 | V |
-| tank centre, codes 0 / 1 / 2 / 3 (extracted) | 2.61 / 2.40 / 2.25 / 2.12 | 2.74 / 2.53 / 2.37 / 2.24 | 2.49 / 2.28 / 2.13 / 2.01 | 2.50 / 2.29 / 2.13 / 2.01 | GHz |
-| tank loaded Q at code 1 (extracted) | 2.95 | 2.66 | 3.21 | 3.21 | |
+| I(M1) / (100/6 IREF) | 0.991 | 0.976 | 0.980 | 1.028 | |
+| I(M4) / (40 I(M4R)) | 0.988 | 0.968 | 0.968 | 1.004 | |
+| follower current I(M4) | 5.30 | 4.67 | 4.53 | 6.39 | mA |
+| M1 V_DS, M1 replica V_DS | 0.389, 0.343 | 0.368, 0.337 | 0.259, 0.232 | 0.395, 0.332 | V |
+| tank centre, codes 0 / 1 / 2 / 3 (extracted) | 2.62 / 2.41 / 2.25 / 2.12 | 2.74 / 2.53 / 2.37 / 2.24 | 2.49 / 2.29 / 2.14 / 2.01 | 2.51 / 2.30 / 2.14 / 2.02 | GHz |
+| tank loaded Q at code 1 (extracted) | 2.96 | 2.70 | 3.20 | 3.18 | |
 | M1 current density, operating point | 18.6 | 18.3 | 18.5 | 19.3 | uA/um |
 | M1 current density at its gm3 null (at its V_DS) | 13.4 | 12.1 | 10.8 | 14.8 | uA/um |
 | M1's own intercept (gate-source peak) | 0.69 | 0.66 | 0.54 | 0.73 | V |
-| degenerated stage: Gm, intercept at the gate | 46.2, 0.62 | 42.1, 0.61 | 47.7, 0.53 | 50.3, 0.66 | mS, V |
+| degenerated stage: Gm, intercept at the gate | 46.1, 0.62 | 42.1, 0.61 | 47.7, 0.53 | 50.3, 0.66 | mS, V |
 
 M1 sits 1.3 to 1.7 times above the current density of its own gm3 null, on the compressive
-side, at every corner. The bank spans 20 to 22 % in steps of 6.7 to 7.2 % on average, the
-smallest 5.2 to 5.5 %.
+side, at every corner. The bank spans 20 to 22 % in steps of 6.6 to 7.2 % on average, the
+smallest 5.2 to 5.6 %. blk_trim at tt (extracted) reads S21 at 2.44 GHz from 10.93 dB at gain
+code 0 to 2.32 dB at code 31, each step up to 0.24 dB deeper than 20 log((50-k)/50), the deepest
+-8.62 dB against -8.40 dB.
 
 ## Layout
 
 ![lna_core](lna_core_layout.png)
 
 The picture is made by layout/core_png.py from the GDS that layout/lna_core.py writes
-(`make picture`). The decoupling MIMs fill the upper two thirds. Below them, from the left, are
-the DC block, the M1 and M2 column with the bias replica under M1, the bias block and its bypass
-MIMs, and above those the tank's fixed MIMs, the bank, its switches and the follower.
-`signoff run signoff/lna_core.toml` (2026-12-25) finds no DRC error in KLayout or Magic, an LVS
-match, and S21 with the extracted core of at least 9.22 dB at every corner (row core_s21).
+(`make picture`). The decoupling MIMs fill the upper half. Below them, from the left, are the
+DC block, the M1 column with the bias replica under it and the steering row of M2's 81 fingers
+on top of it (the groups of the gain code about the row's centre, one dump finger on the row's
+right end, a dummy at each end), the row's eleven gate lines, the trim drivers and inverters
+above them, and the ten line MIMs beside and above (never over X or TANK); to the right the bias
+block and its bypass MIMs, and above those the tank's fixed MIMs, the bank, its switches and the
+follower. T0 to T4 leave on the lower edge on met2.
+`signoff run signoff/lna_core.toml --release` (`make release`, 2026-12-26) finds no DRC error in KLayout or
+Magic, an LVS match, and S21 with the extracted core, at the gain code the fixture trims, of at
+least 8.11 dB at every corner (8.11 dB at ss_cold, gain code 16) (row core_s21).
 
 ## Kelvane-D (lnad): the differential variant with a gain step
 
@@ -336,8 +370,12 @@ the two middle settings too.
 ### Curves
 
 Each plot is drawn by kelvane.plots (`make lnad-plots RUN="..."`) from the sign-off run named
-above, on the extracted core, and names that run under its title. The worst corner is the one
-with the lowest Sdd21 in band, ss_hot, picked from the run's figures.
+above, on the extracted core, and names that run under its title. The Sdd plots show tt and the
+corner with the lowest Sdd21 in band, ss_hot, picked from the run's figures; the stepped-tone plot
+shows, in each setting, tt beside the corner of that setting's lowest IIP3, where the linearity
+rows are decided, picked from the fits of the four corners' tone runs. The stepped-tone plot is
+drawn from the run of `signoff run signoff/lnad.toml` in `.ci/run` on a clean clone of 53ffb96
+(2026-12-26), whose figures its legend gives (within 0.06 dB of the table's).
 
 ![Sdd21 in the four settings](plots/lnad_sdd21.png)
 

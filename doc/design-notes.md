@@ -93,6 +93,18 @@ test decks in tests/cases/.
   fell at every corner (ss_hot 9.07 to 8.71 dB, ff_cold 12.63 to 12.17 dB), because the whole
   chain's S21 at 2.44 GHz peaks with the tank tuned 3 to 7 % above the band. We kept 24 um.
 
+- **The steering row needed room.** The row of 81 fingers, its eleven gate lines, ten drivers,
+  five inverters and ten line MIMs did not fit under the tank and the follower, and the lines may
+  not cross TANK to reach the space left of it. Fix: the tank, the follower and the decoupling
+  moved up 36 um; the core is 180 x 309.2 um (from 180 x 273.2 um). lnad_core's GDS is unchanged
+  (KLayout XOR against the GDS before the change: no difference).
+- **The rows' junction areas were the old row's averages.** Magic gives every steering finger
+  ad = as = 0.5775 um2 and pd = ps = 3.83 um, since every strip is shared (the end ones with a
+  dummy). Fix: ip/rows.py writes those for the fixed and steering rows; lnad's unit keeps its
+  own. Magic also puts the whole of X's diffusion on the dummy at X's end, so X's junction is
+  counted twice in the extracted netlist; at ss_hot the trim chose code 5 with it and 6 with the
+  dummy's area removed by hand, so the run is pessimistic by about one step.
+
 ## Crossings
 
 We ran each block's shortest bench at nine crossings of the specification's ranges that the
@@ -113,7 +125,27 @@ blk_tank, sp, noise and func, and tone at the three crossings likeliest to hurt 
   mirror ratio stays within 0.970 to 1.015, and M1 keeps at least 0.26 V of V_DS. The trim's
   centre lies 1.8 to 4.1 % above 2.44 GHz, within one 6.7 to 7.2 % step.
 
-Nothing was added as a row, since no crossing missed one.
+- With the gain trim, on the extracted core, with `make crossings` and `signoff sim
+  benches/crossings.toml tone --corner CORNER` at ss, 1.62 V, -40 C with low passives, ss,
+  1.98 V, -40 C with high passives and ff, 1.62 V, 85 C with low passives, on 2026-12-26. Every
+  crossing found its codes: gain codes 6 to 18, bank codes 0 to 1. S21 across the band reads
+  8.06 to 8.36 dB, the worst S11 -13.9 dB (ff, 1.62 V, 85 C, high passives), the least K 53.5,
+  the lowest IIP3 -3.47 dBm and P1dB -13.24 dBm, and the cascade -17.00 dBm at worst (all three
+  ss, 1.62 V, -40 C, low passives). The mirror ratio stays within 0.969 to 1.016 and M1 keeps
+  0.26 V of V_DS. The trim's centre lies 2.0 to 4.6 % above 2.44 GHz. **Two crossings miss the
+  noise-figure row:** 5.30 dB with ss devices at 1.62 V and 85 C with high passives, and 5.11 dB
+  with ff devices there (both gain code 12); the other seven read 3.70 to 4.89 dB. The trim
+  leaves 8.05 dB of gain at every crossing, so the follower and the tank weigh as much at each;
+  the high passives' larger load resistance and the hot devices add the rest. Both misses stand
+  in signoff/pending with their figures. The first lever is the stretch-noise attempt below, the
+  follower's stopper as 10 ohm of res_generic_po (W = 5.73 um, L = 1.2 um): on a scratch copy's
+  schematic it reads 4.18 and 4.05 dB at these two crossings against 5.01 and 4.88 dB for the
+  schematic as it stands (`signoff sim benches/crossings.toml sp noise --schematic`,
+  2026-12-26), with the trim two codes deeper. It changes lna_buffer, which lnad includes and
+  draws, so lnad would be signed off again with it; it is not built here.
+
+No crossing was added as a row: the two misses are listed instead, since no row of the
+locked corners fails with them.
 
 ## Benches and measurement code
 
@@ -180,6 +212,16 @@ the extracted core as each entry says.
 - **The clamp test found the wrong peak.** The check bench's own search took the largest |y|
   over a sweep that ran past the cubic's dip, where |y| rises again. Fix: the search stops at the
   first maximum.
+- **The circuit's gain fell 4 % faster a code than the blocks'.** With the gain code, the model
+  read 0.55 dB high at code 31 (schematic, tt, 2026-12-26). The core's VDD node is an AC ground
+  only through the tank's 45 pF decoupling behind the fixture's 1 ohm and 1 nH and lna's route,
+  and both the tank's current and the dumped current return through it; the tank deck held VDD
+  at an ideal ground. Grounding that node in a scratch copy of the circuit made the circuit and
+  the blocks agree. Fix: the tank deck has the same supply route and reads TANK's voltage per
+  ampere into TANK and into VDD, the input deck measures the current dumped into VDD, and the
+  model bench solves the two nodes; the same node was most of the old 0.11 to 0.36 dB S21 error.
+  In the sign-off run of 2026-12-26 the S21 error reads 0.06 to 0.17 dB at the trimmed code and
+  0.08 to 0.18 dB at worst over the 32 codes.
 
 ## Gain spread
 
@@ -214,7 +256,73 @@ practical tracking holds the gain in a 0.6 dB window over these corners. We did 
 it replaces the specified bias, fed from the bench reference current, with a self-biased loop
 that needs its own start-up and a new design review, for 1.1 dB of mixer IIP3. The radio's
 reference generator can deliver such a tracking current to IREF instead, and the core follows
-it as the table shows. The system item stays open in signoff/pending.
+it as the table shows. The spread is closed instead by a gain calibration code (next section).
+
+## Gain trim
+
+The cascade of lna and the budget's -8.7 dBm mixer reaches -17.5 dBm only with at most about
+8.6 dB of LNA gain at 2.44 GHz, and S21 must stay at least 8 dB across the band: a window of
+about 0.4 dB, against 3.7 dB of spread over the corners and 0.8 dB with supply alone on one die.
+lna therefore has a five-bit calibration code T4..T0 by lnad's current steering: M2's 50 fingers
+are 50 cascode units on M1's drain, 19 fixed to the tank and binary groups of 16, 8, 4, 2 and 1,
+each unit a finger to the tank and one to VDD. Code k moves k units to VDD, 20 log((50-k)/50).
+The unit stays lna's 3.5 um finger, so M1's V_DS, the replica and lna_bias are unchanged, and
+lnad's netlist and drawing with them.
+
+The bench fixture trims the bank at code 0 as before, then the gain: the largest k whose S21
+across the band's 35 points stays at least 8.05 dB. The 0.05 dB guard covers the transient
+benches' gain against S21 (func read 8.193 dB against S21 8.198 dB at 2.44 GHz at tt, schematic,
+`signoff sim signoff/lna.toml func sp --schematic --corner tt`, 2026-12-26), with room for the
+band edge below the centre; the model's error has its own rows and is not in the guard. The
+search starts from k = 0's lowest S21 and the ideal split, then steps away from the guess by
+1, 2, 4 ... until the result turns and halves the bracket: two AC runs when the guess is right,
+and at most about ten when it is far off (a first cut stepped by one unit at most eight times,
+and would have stopped short of a code more than eight units from its guess).
+
+- **The first search looped for ever.** Vectors made inside the loop lived in each AC run's
+  plot and were gone after `setplot const`, so the loop's bound never moved; one run grew to
+  17 GB. Fix: every vector the search uses is made in the constants' plot first.
+Every gate line, tank side and dump side, has its bypass MIM, about 17 times its units' gate
+capacitance. A copy with the dump lines' MIMs left out (the planted slip trim_dump_bypass;
+blk_trim on the schematic at ss_cold, 2026-12-26) steps -6.3 dB at the deepest code instead of
+-8.4 dB, and its steps rise at each carry (code 16 reads 0.2 dB above code 15).
+
+The block bench blk_trim (`make blocks`) prints S21 at 2.44 GHz at each code against
+20 log((50-k)/50). On the extracted core at tt (`signoff sim signoff/lna.toml blk_trim --corner
+tt`, 2026-12-26) every step reads up to 0.24 dB deeper than the ideal split, the deepest
+-8.62 dB against -8.40 dB, within 0.5 dB (on the schematic -8.74 dB): the dumped current returns
+through the core's VDD node, which the tank's decoupling holds behind the supply route, and the
+model bench now composes that return (section Model).
+
+With the trim, `signoff run signoff/lna.toml --release` (2026-12-26, extracted, SIGNOFF PASS)
+chose gain codes 12, 5, 16 and 20 at tt, ss_hot, ss_cold and ff_cold (11 to 13 over the 16
+mismatch samples), S21 across the band 8.11 to 8.45 dB and the cascade -17.20 to -17.08 dBm,
+-17.29 dBm at worst under mismatch: 0.2 to 0.4 dB inside the row. IIP3 rose 0.4 to 1.3 dB
+(the tank and the follower swing less), to -3.21 dBm at worst (ss_cold). The noise figure rose as
+the plan foresaw, to 4.54, 4.73, 4.17 and 4.48 dB (from 3.30, 4.15, 2.64 and 2.40 dB untrimmed):
+the plan's hand estimate for ss_hot was about 4.7 dB. With 0.27 dB left at ss_hot, the corners
+hold the 5 dB row; two crossings do not (section Crossings). The trimmed tone and func runs,
+timed on a clean copy at tt before the benches were switched over (with another run sharing the
+machine, 2026-12-26), took 121 s and 46 s of wall time (106 s and 38 s of CPU); the search took
+three AC runs of the band (code 0 and two searching) after the bank's four, at every corner.
+
+- **The tank bench's trims ran with its 1 A tank drive on.** blk_tank drives TANK with 1 A AC
+  to read the tank's impedance, and the source was on while the fixture trimmed from S21, so
+  the gain trim read the tank drive and chose code 31 at every crossing (the bank code happened
+  to agree). Fix: the drive starts at 0 and is switched on after the fixture's trims.
+
+**Planted slips in the trim.** The first slip tried, on scratch copies (`signoff sim
+signoff/lna.toml tone|sp|noise|blk_trim`, 2026-12-26), left out the dump lines' bypass MIMs in the
+schematic and the drawing. On the schematic it made the trim shallow and not monotonic, as above,
+and the cascade missed by 0.04 dB at ss_cold (-17.54 dBm). On the extracted core the trim
+absorbed it: it went deeper (codes 16, 20 and 24 at tt, ss_cold and ff_cold, against 12, 16 and
+20) and the cascade held (-17.13, -17.08 and -17.20 dBm); only blk_trim showed it (the deepest
+step 1.16 dB short of the split at tt), with the noise figure up to 4.91 dB at tt and 4.88 dB at
+ss_hot, still inside the row. No row that CI runs catches it, so it was not planted. The slip
+planted instead (tests/faults/trim_group16_on_tank.patch) draws the 16-unit group's dump fingers
+on the tank, in the schematic and the drawing alike: bit 4 steers nothing, the trim stops at
+code 31 with 15 units steered, and at ff_cold, which needs 20, S21 stays at 9.65 dB and the
+cascade reads -18.43 dBm (caught by system_iip3; ss_cold's -17.32 dBm still passes).
 
 ## Stretch noise figure
 
@@ -471,9 +579,24 @@ corner, sample or fault was dropped and no limit moved.
   the cut saved little. With them the slip's copy reads model_gain -0.51 dB at tt and -1.11 dB
   at ss_hot (`signoff sim signoff/lna.toml model` on a patched copy, 2026-12-26).
 
+With the gain code, `.ci/run` on a clean clone of 53ffb96 pinned to two cores was green in 101.3
+minutes (2026-12-26), with other runs on the remaining six cores for its first 35 minutes: lna's
+rows 1536 s and slips 571 s (998 s and 356 s on 2e7042c), Kelvane-D's rows 3586 s (2364 s).
+Kelvane-D's circuit did not change, so that machine ran about 1.5 times slower than the one of the
+earlier runs, and lna's share grew in about the same ratio. Of lna's rows, the 20 stepped tones
+took 1456 s of worker time, the four model benches 575 s, the 20 func runs 432 s and the four
+two-tone runs 407 s (read from the run folders' times). A second run on 1a8d006 with nothing
+else on the machine read lna's rows in 1562 s (it was stopped after them), so the other runs did not set the pace: the
+two-core run is over its 90-minute target, and the item stands in signoff/pending. No transient
+has yet been shortened for the steering.
+
 Each planted slip is caught by the shortest bench that can catch it: the stopper slip must move a
 model figure, so it stays on model_gain; the bank switch slip on blk_tank (AC only); Kelvane-D's
-steering slip on sp's gain_step; both layout slips on LVS.
+steering slip on sp's gain_step; both layout slips on LVS. With the gain trim the stopper slip
+still fails model_gain, since its 1.6 kohm leaves S21 near 1 dB at code 0, which the trim cannot
+restore (schematic, `signoff sim signoff/lna.toml sp` on a patched copy, 2026-12-26: 1.14 dB at
+tt); the bank switch slip still fails bank_step, which the gain code does not touch; the trim's
+own slip fails system_iip3 on the tone bench (section Gain trim).
 
 The figures before and after, each row's worst over its corners and samples and its largest
 change at any one corner or sample, in dB, dBm or the row's unit. Before: `signoff run
