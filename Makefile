@@ -150,7 +150,7 @@ touchstone:
 # KELVANE-D: every bench at tt with its table, the corner table from the last signoff run,
 # and the middle settings' stepped tones at the four corners
 LNAD_CONFIG = signoff/lnad.toml
-LNAD_BENCHES = sp noise tone_high tone_low func step
+LNAD_BENCHES = sp noise model func step
 .PHONY: lnad lnad-table lnad-tones stage
 
 lnad: deps

@@ -16,9 +16,9 @@ vemf emf 0 0
 op
 let i_m1 = 20*(@m.xdut.xcore.xin.xr0.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr1.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr2.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr3.xu0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xin.xr4.xu0.msky130_fd_pr__nfet_01v8[id])
 let i_ref = 390e-6 - v(iref)/1e6
-let i_m4a = @m.xdut.xcore.xbf.xm4a.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4b.xf0.msky130_fd_pr__nfet_01v8[id]
-let i_m4 = 20*(i_m4a + @m.xdut.xcore.xbf.xm4c.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4d.xf0.msky130_fd_pr__nfet_01v8[id])
-let i_m4r = @m.xdut.xcore.xbf.xm4r0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xm4r1.msky130_fd_pr__nfet_01v8[id]
+let i_m4a = @m.xdut.xcore.xbf.xf.xm4a.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xf.xm4b.xf0.msky130_fd_pr__nfet_01v8[id]
+let i_m4 = 20*(i_m4a + @m.xdut.xcore.xbf.xf.xm4c.xf0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xf.xm4d.xf0.msky130_fd_pr__nfet_01v8[id])
+let i_m4r = @m.xdut.xcore.xbf.xf.xm4r0.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xbf.xf.xm4r1.msky130_fd_pr__nfet_01v8[id]
 let r1 = i_m1 / (100/6 * i_ref)
 let r4 = i_m4 / (40 * i_m4r)
 let im1 = 1e3 * i_m1

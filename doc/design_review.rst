@@ -216,7 +216,9 @@ Review of the plan for the drawn core and the model
        a first ``signoff run signoff/lna.toml --only faults`` (2026-12-25) caught the bank slip
        in bank_step (0.04 % at ff_cold) while the stopper's copy crashed the model's fit; with
        the fit made to take a ladder that stops short of 1 dB, a second run (13:46 UTC) caught
-       both, the stopper in model_gain (-1.11 to 0.47 dB over the corners)
+       both, the stopper in model_gain (-1.11 to 0.47 dB over the corners); with the 10 ohm
+       n+ poly stopper (2026-12-26) the narrow stopper is about 165 ohm, the gain trim takes back
+       its loss, and it is caught by nf (5.22 dB at ss_hot in ``make release``)
    * - RV-6
      - with only lna_core listed, the model bench cannot name the leaves; listed with
        ``bench = "func"`` their stand-in fails, since func reaches only the extracted core, and
@@ -238,8 +240,12 @@ Review of the plan for the drawn core and the model
      - a slip that lowers the gain below 8 dB at some corner (the gate stopper drawn narrow, or
        the sink with half its fingers)
      - the fault caught by a model row: with the stopper drawn 0.35 um wide (1.6 kohm at tt) the
-       model's S21 reads -0.51 dB at tt and 0.47 dB at ff_cold, and model_gain fails at every
-       corner (``signoff sim`` of the patched copy, 2026-12-25, and the whole run's faults check)
+       model's S21 read -0.51 dB at tt and 0.47 dB at ff_cold, and model_gain failed at every
+       corner (``signoff sim`` of the patched copy, 2026-12-25, and the whole run's faults
+       check). Since the gain trim and the 10 ohm stopper, the narrow stopper's loss is trimmed
+       away, so a slip in the model view stands for it: tests/faults/model_code_reversed.patch
+       reads the gain code port with its bits reversed, and model_gain fails (2.27 dB at ss_hot,
+       code 7 read as 28; ``signoff sim`` of the model bench on the patched copy, 2026-12-26)
      - done
    * - RV-8
      - Magic extracts each finger as a device, about 370 instead of 123; 33 CPU-minutes of
@@ -431,16 +437,17 @@ tt, started at 13:56 UTC on 2026-12-26 on 53ffb96 (SIGNOFF PASS), unless the row
        fixture trims at every corner, crossing and sample, and every RF bench prints both codes
        (``code =``, ``trim =``); the datasheet states the condition and tables the code
      - the bank and gain codes in every RF bench's figures (kelvane.touchstone reads both, and
-       fails without ``trim =``, tests/test_touchstone.py); ``make crossings`` (2026-12-26): every
-       crossing finds its codes, gain codes 6 to 18; the samples choose 11 to 13
-     - met; the noise figure at two crossings is listed in signoff/pending
+       fails without ``trim =``, tests/test_touchstone.py); the crossings with the 10 ohm gate
+       stopper (2026-12-26): every crossing finds its codes, gain codes 8 to 20, and every row
+       holds; the samples choose 12 to 14
+     - met
    * - GT-2
      - an unbypassed dump line follows X and makes the trim shallow
      - design aid (blk_trim)
      - every gate line, tank and dump side, has a bypass MIM of about 17 times its units' gate
        capacitance (ip/lna_input.sp), drawn beside the row, never over X or TANK
      - blk_trim in ``make blocks``: the deepest code -8.62 dB against 20 log(19/50) = -8.40 dB at
-       tt, extracted (2026-12-26); with the dump MIMs left out on a scratch copy it reads 1.16 dB
+       tt, extracted (2026-12-26), -8.66 dB with the 10 ohm gate stopper; with the dump MIMs left out on a scratch copy it reads 1.16 dB
        short, a slip the trim absorbs on the extracted core (design notes, Gain trim)
      - met
    * - GT-3
@@ -448,8 +455,9 @@ tt, started at 13:56 UTC on 2026-12-26 on 53ffb96 (SIGNOFF PASS), unless the row
      - project row (system_iip3, every corner and sample)
      - a 0.05 dB guard for the transient's gain against S21 alone (8.05 dB across the band); the
        model keeps its own rows; where no code meets the bound the search keeps code 0
-     - rows system_iip3 and system_iip3_mismatch: -17.08 to -17.20 dBm over the corners,
-       -17.29 dBm at worst over the samples; func reads 8.20 to 8.35 dB, S21 8.11 dB at least
+     - rows system_iip3 and system_iip3_mismatch (``make release``, started 17:55 UTC on
+       2026-12-26): -16.98 to -17.12 dBm over the corners, -17.34 dBm at worst over the samples;
+       func reads 8.11 to 8.28 dB, S21 8.08 dB at least
      - met, extracted
    * - GT-4
      - the steering adds devices to every transient, and lna's CI share was spent
@@ -466,8 +474,9 @@ tt, started at 13:56 UTC on 2026-12-26 on 53ffb96 (SIGNOFF PASS), unless the row
      - a smaller unit moves the replica's model bin and lnad
      - LVS, lnad's rows
      - lna's 3.5 um finger kept, 50 units (19 fixed; 16, 8, 4, 2, 1); lna_bias and what lnad
-       includes unchanged
+       includes unchanged; when lna's gate stopper became 10 ohm, lnad_buffer kept its 105 ohm
+       stopper in front of the shared follower (lnad_follower_side)
      - tests/test_rows.py (19 fixed and 31 pairs make M2's 175 um); KLayout XOR of lnad_core's GDS
-       against the GDS before the change: no difference; ``signoff run`` on lnad.toml and
+       against the GDS before each change: no difference; ``signoff run`` on lnad.toml and
        lnad_core.toml in ``.ci/run``
      - met

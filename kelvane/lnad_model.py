@@ -193,7 +193,9 @@ def compute(arguments):
     model_s21 = {setting: figures[f"s21_g{setting}_db"] for setting in SETTINGS}
 
     # REFERENCE: the whole extracted circuit, Sdd21 in each setting and the stepped
-    # tones of the highest and the lowest setting on their rows' ladders
+    # tones of the highest and the lowest setting on their rows' ladders, the decks of
+    # the tone_high and tone_low benches fitted as kelvane.tone fits them; their IIP3 and
+    # P1dB are the linearity rows' figures, so the tones are simulated once a corner
     log = bench.run("lnad_model_whole")
     circuit_code = int(model.echoed(log, "code"))
     circuit_s21 = {setting: float(20 * numpy.log10(2 * abs(across(
@@ -205,7 +207,7 @@ def compute(arguments):
         (folder / "tone.raw").replace(folder / f"tone_{name}.raw")
         plot = bench.load(f"tone_{name}.raw", "time", "v(emfp)", "v(emfn)", "v(port3)", "v(port4)")
         circuit[name] = tone_fit(plot, (arguments.f0, arguments.t0, steps, arguments.cycles,
-                                        arguments.settle))
+                                        arguments.settle), fit=tone.fit)
 
     s21_err = max(abs(model_s21[setting] - circuit_s21[setting]) for setting in SETTINGS)
     iip3_err = max(abs(figures["iip3_high_dbm"] - circuit["high"]["iip3_dbm"]),
@@ -222,9 +224,11 @@ def compute(arguments):
     out += [
         ("iip3_high_dbm", figures["iip3_high_dbm"]),
         ("circuit_iip3_high_dbm", circuit["high"]["iip3_dbm"]),
+        ("circuit_p1db_high_dbm", circuit["high"]["p1db_dbm"]),
         ("blocks_iip3_high_dbm", fitted[3]["iip3_dbm"]),
         ("iip3_low_dbm", figures["iip3_low_dbm"]),
         ("circuit_iip3_low_dbm", circuit["low"]["iip3_dbm"]),
+        ("circuit_p1db_low_dbm", circuit["low"]["p1db_dbm"]),
         ("blocks_iip3_low_dbm", fitted[0]["iip3_dbm"]),
         ("code", code),
         ("circuit_code", circuit_code),

@@ -259,7 +259,7 @@ def style(axes):
 def draw_sparams(corners, limits_found, run):
     from matplotlib.lines import Line2D
 
-    drawing, axes = new_figure("S21 and S11 after the bank trim", run)
+    drawing, axes = new_figure("S21 and S11 after the bank and gain trims", run)
     band(axes)
     for corner in corners:
         axes.plot(corner.frequency / GIGA, corner.s21_db, color=COLOURS[corner.name], lw=1.4)
@@ -282,7 +282,7 @@ def draw_sparams(corners, limits_found, run):
 
 
 def draw_noise(corners, limits_found, run,
-               title="Noise figure after the bank trim, source at 290 K", span=BAND_GHZ):
+               title="Noise figure after the bank and gain trims, source at 290 K", span=BAND_GHZ):
     drawing, axes = new_figure(title, run)
     band(axes, span)
     for corner in corners:
@@ -593,6 +593,9 @@ LNAD_ROWS = {"sdd21": "min", "sdd21_ceiling": "max", "sdd11": "max", "nf": "max"
 LNAD_TONES = {"tone_high": ("highest setting, code 3", (("IIP3", "iip3_high"),)),
               "tone_low": ("lowest setting, code 0", (("P1dB", "p1db_low"),
                                                       ("IIP3", "iip3_low")))}
+# the sign-off run simulates each tone bench's deck in the model bench, as the rows'
+# reference, and keeps its waveform there as BENCH.raw
+LNAD_TONE_RUNS = "model"
 LNAD_FILES = ("lnad_sdd21.png", "lnad_sdd11.png", "lnad_noise_figure.png", "lnad_tones.png",
               "lnad_mode_waveform.png")
 # two panels side by side, and two rows of them
@@ -722,9 +725,9 @@ def lnad_noise(folder, corner, output, resistance):
     return Noise(corner, frequency, finite("NF", nf_db))
 
 
-def lnad_tone(folder, corner, steps):
+def lnad_tone(folder, corner, steps, raw="tone.raw"):
     # as kelvane.tone --differential: the EMF and the output across each pair, 100 ohm
-    plot = post.load(folder, "tone.raw", "time", "v(emfp)", "v(emfn)", "v(port3)", "v(port4)")
+    plot = post.load(folder, raw, "time", "v(emfp)", "v(emfn)", "v(port3)", "v(port4)")
     emf, output = lnad_func.differential(plot)
     return Tone(corner, *stepped_tone(plot.vector("time"), emf, output, steps,
                                       tone.DIFFERENTIAL_RESISTANCE))
@@ -761,9 +764,9 @@ def read_lnad(runs, config_path):
     timing = mode_timing(config_path)
     tones = step_tones(config_path)
 
-    def each(bench, corner, reader, *arguments):
+    def each(bench, corner, reader, *arguments, folder=None):
         try:
-            return reader(lnad_folder(runs, bench, corner), *arguments)
+            return reader(lnad_folder(runs, folder or bench, corner), *arguments)
         except (RawError, ValueError, OSError, ArithmeticError) as error:
             raise ValueError(f"{bench} at {corner}: {error}") from None
 
@@ -775,7 +778,8 @@ def read_lnad(runs, config_path):
         worst=worst,
         noise=[each("noise", corner, lnad_noise, corner, options["output"],
                     options["resistance"]) for corner in CORNERS],
-        tones={bench: [each(bench, corner, lnad_tone, corner, steps) for corner in CORNERS]
+        tones={bench: [each(bench, corner, lnad_tone, corner, steps, f"{bench}.raw",
+                            folder=LNAD_TONE_RUNS) for corner in CORNERS]
                for bench, steps in ladders.items()},
         changes=each("step", "tt", lnad_changes, timing, tones),
         ladders=ladders,
@@ -932,7 +936,8 @@ def lnad_main(words):
     parser = argparse.ArgumentParser(prog="kelvane.plots lnad")
     parser.add_argument("--runs", required=True,
                         help="the spec folder of a run of signoff/lnad.toml: sp/, noise/, "
-                             "tone_high/ and tone_low/ at the four corners, step/ at tt")
+                             "model/ (its tone_high.raw and tone_low.raw) at the four "
+                             "corners, step/ at tt")
     parser.add_argument("--out", required=True, help="the folder for the PNGs")
     parser.add_argument("--run", required=True, help="the command and date of the runs")
     parser.add_argument("--config", default=str(LNAD_CONFIG),

@@ -224,8 +224,8 @@ def buffer(cell):
     Returns the nets' anchor boxes."""
     nets = {}
 
-    # GATE STOPPER: TANK above, M3's gate below
-    low, high = resistor(cell, 102.5, 90.0, 5.73, 0.6)
+    # GATE STOPPER: TANK above, M3's gate below; n+ poly, 5.73 um by 1.2 um
+    low, high = resistor(cell, 102.5, 90.0, 5.73, 1.2, kind="generic")
     via(cell, high[0], high[1] + 0.2, high[2], high[3], MET1, MET4)
     box(cell, MET4, high[0], high[1] + 0.2, 109.0, 96.0)
     via(cell, low[0], 90.4, low[2], 91.2, MET1, MET2)

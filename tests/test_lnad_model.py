@@ -118,3 +118,17 @@ def test_the_written_file_runs_in_the_models_two_tone_bench(tmp_path):
         amplitude2 = 4 / 3 * abs(a1[g][1] / a3[g][1])
         expected = 10 * numpy.log10(amplitude2 / (8 * 100) / 1e-3)
         assert figures[name] == pytest.approx(expected, abs=0.15)
+
+
+def test_whole_circuit_tone_reads_as_the_tone_bench_reads_it(tmp_path):
+    # the model bench's whole-circuit tones give the linearity rows' figures: its fit of a
+    # differential ladder must print what kelvane.tone --differential prints for it, to its printed digits
+    from kelvane import rawfile, tone
+    from spice import figures, post, simulate
+    from test_tone import CYCLES, F0, SETTLE, STEPS, T0, arguments
+    folder = simulate((CASES / "tone_differential.sp").read_text(), tmp_path)
+    plot = rawfile.find(rawfile.read(folder / "tone.raw"), "time")
+    result = lnad_model.tone_fit(plot, (F0, T0, STEPS, CYCLES, SETTLE), fit=tone.fit)
+    printed = figures(post("kelvane.tone", folder, *arguments(), "--differential"))
+    assert result["iip3_dbm"] == pytest.approx(printed["iip3_dbm"], abs=1e-4)
+    assert result["p1db_dbm"] == pytest.approx(printed["p1db_dbm"], abs=1e-4)

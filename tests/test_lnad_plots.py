@@ -137,12 +137,18 @@ def runs(tmp_path, sp_runs, noise_run, tone_run, sp=CORNERS, noise=CORNERS,
     spec = tmp_path / "spec"
     places = [("sp", corner, sp_runs[corner]) for corner in sp]
     places += [("noise", corner, noise_run) for corner in noise]
-    places += [(bench, corner, tone_run[bench][corner] if isinstance(tone_run, dict)
-                else tone_run) for bench, corners in tones.items() for corner in corners]
     for bench, corner, source in places:
         folder = spec / bench / corner
         shutil.copytree(source, folder)
         cells(folder)
+    # the tone benches' decks as the model bench runs them: BENCH.raw in model/CORNER
+    for bench, corners in tones.items():
+        for corner in corners:
+            source = tone_run[bench][corner] if isinstance(tone_run, dict) else tone_run
+            folder = spec / plots.LNAD_TONE_RUNS / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            cells(folder)
+            shutil.copyfile(source / "tone.raw", folder / f"{bench}.raw")
     if step:
         folder = spec / "step" / "tt"
         folder.mkdir(parents=True)
@@ -260,9 +266,12 @@ def refused(spec, tmp_path, message):
     ({"noise": ("tt", "ss_cold", "ff_cold")}, "noise at ss_hot: no run folder"),
     # every corner's tones are read, the worst corner's and one that is never drawn
     ({"tones": {"tone_high": ("tt", "ss_hot", "ff_cold"), "tone_low": CORNERS}},
-     f"tone_high at {WORST}: no run folder"),
+     f"tone_high at {WORST}: cannot read raw file"),
     ({"tones": {"tone_high": CORNERS, "tone_low": ("tt", "ss_hot", "ss_cold")}},
-     "tone_low at ff_cold: no run folder"),
+     "tone_low at ff_cold: cannot read raw file"),
+    ({"tones": {"tone_high": ("tt", "ss_hot", "ss_cold"),
+                "tone_low": ("tt", "ss_hot", "ss_cold")}},
+     "tone_high at ff_cold: no run folder"),
     ({"step": False}, "step at tt: no run folder"),
 ])
 def test_a_missing_run_names_its_bench_and_corner(tmp_path, sp_runs, noise_run, tone_run,
@@ -271,19 +280,19 @@ def test_a_missing_run_names_its_bench_and_corner(tmp_path, sp_runs, noise_run, 
     refused(spec, tmp_path, message)
 
 
-@pytest.mark.parametrize("bench, corner, name", [
-    ("sp", "ss_hot", "lnad_band_g2_p3.raw"),
-    ("sp", "tt", "lnad_plot_g0_p1.raw"),
-    ("noise", "ff_cold", "noise_sweep.raw"),
-    ("noise", "tt", "noise_sweep_ac.raw"),
-    ("tone_low", WORST, "tone.raw"),
-    ("tone_high", "ff_cold", "tone.raw"),
-    ("step", "tt", "step.raw"),
+@pytest.mark.parametrize("bench, corner, folder, name", [
+    ("sp", "ss_hot", "sp", "lnad_band_g2_p3.raw"),
+    ("sp", "tt", "sp", "lnad_plot_g0_p1.raw"),
+    ("noise", "ff_cold", "noise", "noise_sweep.raw"),
+    ("noise", "tt", "noise", "noise_sweep_ac.raw"),
+    ("tone_low", WORST, "model", "tone_low.raw"),
+    ("tone_high", "ff_cold", "model", "tone_high.raw"),
+    ("step", "tt", "step", "step.raw"),
 ])
 def test_a_missing_raw_file_names_it(tmp_path, sp_runs, noise_run, tone_run, bench, corner,
-                                     name):
+                                     folder, name):
     spec = runs(tmp_path, sp_runs, noise_run, tone_run)
-    (spec / bench / corner / name).unlink()
+    (spec / folder / corner / name).unlink()
     with pytest.raises(ValueError, match=f"{bench} at {corner}: .*{re.escape(name)}"):
         plots.read_lnad(spec, config(tmp_path))
 

@@ -52,7 +52,7 @@ its gm3 null at each corner.
 ## Results
 
 Figures from the extracted core (Magic, capacitance only) between the off-core coils, from
-`signoff run signoff/lna.toml --release` (`make release`, started at 13:56 UTC on 2026-12-26 on 53ffb96; the
+`signoff run signoff/lna.toml --release` (`make release`, started at 17:55 UTC on 2026-12-26 on the circuit, benches and slips of the commit that brought the 10 ohm gate stopper; the
 whole run, four corners and 16 mismatch samples at tt, and the planted slips; SIGNOFF PASS). Before
 every RF bench the bench fixture trims the bank code at gain code 0 and then the gain code: the
 largest code whose S21 across the band stays at least 8.05 dB (doc/design-notes.md, Gain trim).
@@ -63,38 +63,39 @@ schematic blocks, with the extracted circuit.
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | worst |
 |---|---|---|---|---|---|---|
 | bank code chosen | | 0 | 1 | 0 | 0 | |
-| gain code chosen (of 0 to 31) | | 12 | 5 | 16 | 20 | |
-| S21 at gain code 0, 2.44 GHz (dB) | | 10.93 | 9.22 | 11.73 | 13.02 | |
-| S21, lowest in band (dB) | >= 8 | 8.19 | 8.18 | 8.11 | 8.24 | 8.11 at ss_cold |
-| S21, highest in band (dB) | project: <= 13.5 | 8.45 | 8.23 | 8.24 | 8.32 | 8.45 at tt |
-| S11, highest in band (dB) | <= -7 | -17.4 | -19.4 | -16.1 | -16.8 | -16.1 at ss_cold |
-| NF at 2.44 GHz, from .noise (dB) | <= 5 (stretch 3.5) | 4.54 | 4.73 | 4.17 | 4.48 | 4.73 at ss_hot |
-| IIP3, stepped tone (dBm) | >= -10 (stretch -5) | -1.37 | -2.61 | -3.21 | -0.66 | -3.21 at ss_cold |
-| IIP3, two tones (dBm) | project: >= -10 | -1.26 | -2.54 | -3.17 | -0.58 | -3.17 at ss_cold |
-| system cascade with a -8.7 dBm mixer (dBm) | project: >= -17.5 | -17.20 | -17.08 | -17.09 | -17.11 | -17.20 at tt |
-| input P1dB (dBm) | >= -22 | -10.8 | -12.2 | -12.9 | -9.7 | -12.9 at ss_cold |
-| Rollett K, lowest 10 MHz-10 GHz | > 1 | 80.4 | 90.6 | 108.7 | 70.5 | 70.5 at ff_cold |
-| abs(Delta), highest 10 MHz-10 GHz | < 1 | 0.53 | 0.48 | 0.53 | 0.63 | 0.63 at ff_cold |
-| whole-circuit transient gain (dB) | >= 8 | 8.35 | 8.22 | 8.20 | 8.30 | 8.20 at ss_cold |
+| gain code chosen (of 0 to 31) | | 14 | 7 | 18 | 22 | |
+| S21 at gain code 0, 2.44 GHz (dB) | | 11.36 | 9.54 | 12.28 | 13.55 | |
+| S21, lowest in band (dB) | >= 8 | 8.08 | 8.08 | 8.13 | 8.17 | 8.08 at ss_hot |
+| S21, highest in band (dB) | project: <= 13.5 | 8.40 | 8.13 | 8.24 | 8.22 | 8.40 at tt |
+| S11, highest in band (dB) | <= -7 | -17.5 | -19.4 | -16.1 | -16.9 | -16.1 at ss_cold |
+| NF at 2.44 GHz, from .noise (dB) | <= 5 (stretch 3.5) | 3.79 | 4.03 | 3.53 | 3.86 | 4.03 at ss_hot |
+| IIP3, stepped tone (dBm) | >= -10 (stretch -5) | -1.19 | -2.45 | -3.16 | -0.52 | -3.16 at ss_cold |
+| IIP3, two tones (dBm) | project: >= -10 | -1.08 | -2.37 | -3.03 | -0.45 | -3.03 at ss_cold |
+| system cascade with a -8.7 dBm mixer (dBm) | project: >= -17.5 | -17.12 | -16.98 | -17.10 | -17.02 | -17.12 at tt |
+| input P1dB (dBm) | >= -22 | -10.6 | -12.0 | -12.8 | -9.5 | -12.8 at ss_cold |
+| Rollett K, lowest 10 MHz-10 GHz | > 1 | 81.5 | 91.6 | 110.3 | 71.7 | 71.7 at ff_cold |
+| abs(Delta), highest 10 MHz-10 GHz | < 1 | 0.58 | 0.57 | 0.59 | 0.64 | 0.64 at ff_cold |
+| whole-circuit transient gain (dB) | >= 8 | 8.28 | 8.11 | 8.21 | 8.21 | 8.11 at ss_hot |
 | supply current, idle (mA) | <= 14 at tt | 12.07 | | | | |
-| smallest bank step (%) | project: >= 3 | 5.41 | 5.22 | 5.49 | 5.58 | 5.22 at ss_hot |
-| model S21 at 2.44 GHz (dB) | >= 8 | 8.46 | 8.40 | 8.36 | 8.37 | 8.36 at ss_cold |
-| model S21 error (dB) | <= 1 | 0.11 | 0.17 | 0.14 | 0.06 | 0.17 at ss_hot |
-| model IIP3 error (dB) | <= 1 | 0.00 | 0.19 | 0.02 | 0.22 | 0.22 at ff_cold |
+| smallest bank step (%) | project: >= 3 | 5.39 | 5.21 | 5.48 | 5.56 | 5.21 at ss_hot |
+| model S21 at 2.44 GHz (dB) | >= 8 | 8.39 | 8.30 | 8.37 | 8.30 | 8.30 at ss_hot |
+| model S21 error (dB) | <= 1 | 0.12 | 0.18 | 0.15 | 0.08 | 0.18 at ss_hot |
+| model IIP3 error (dB) | <= 1 | 0.06 | 0.12 | 0.06 | 0.19 | 0.19 at ff_cold |
 
 The system cascade is 10 log(1/(1/IIP3 + G/0.135 mW)) from the stepped tone, G its gain at
 2.44 GHz: the specification's allocation, -17.5 dBm across lna and a -8.7 dBm mixer. Under mismatch
-at tt (16 fixed-seed samples, each trimming itself to gain code 11, 12 or 13) S21 stays between
-8.07 and 8.28 dB, IIP3 between -2.08 and -1.13 dBm, the cascade between -17.29 and -17.08 dBm, and
-the supply current between 10.93 and 12.51 mA. The trim costs noise: the gain it removes weighs
-the tank and the follower more, so the noise figure reads 4.17 to 4.73 dB against 2.40 to 4.15 dB
-untrimmed (the run of 2026-12-25), inside the 5 dB row; the stretch noise figure of 3.5 dB is
-missed at every corner (doc/design-notes.md, Stretch noise figure). At two crossings of the
-specification's ranges outside the locked corners the noise figure reads 5.11 and 5.30 dB, listed
-in `signoff/pending`. The drawn core (180 x 309 um, mostly MIM) passes DRC in KLayout and Magic and
-LVS in `signoff run signoff/lna_core.toml`. The three planted circuit slips are caught (the narrow
-gate stopper by model_gain, the bank switch tied to its drain by bank_step, the trim's 16-unit group
-drawn with its dump fingers on the tank by system_iip3 at ff_cold), and so is the layout slip (by
+at tt (16 fixed-seed samples, each trimming itself to gain code 12, 13 or 14) S21 stays between
+8.07 and 8.30 dB, IIP3 between -1.91 and -1.03 dBm, the cascade between -17.34 and -17.11 dBm, and
+the supply current between 11.12 and 12.46 mA. The trim costs noise, since the gain it removes
+weighs the tank and the follower more; the follower's gate stopper is therefore 10 ohm of n+ poly,
+and the noise figure reads 3.53 to 4.03 dB, inside the 5 dB row at every corner and at every
+crossing of the specification's ranges outside them (4.55 dB at worst, doc/design-notes.md,
+Crossings). The stretch noise figure of 3.5 dB is missed at every corner (doc/design-notes.md,
+Stretch noise figure). The drawn core (180 x 309 um, mostly MIM) passes DRC in KLayout and Magic
+and LVS in `signoff run signoff/lna_core.toml`. The four planted slips are caught: the gate stopper
+drawn narrow by nf (5.22 dB at ss_hot), the model reading its gain code with the bits reversed by
+model_gain (2.27 dB at ss_hot), the bank switch tied to its drain by bank_step, and the trim's 16-unit group drawn with
+its dump fingers on the tank by system_iip3 (-18.93 dBm at ff_cold); so is the layout slip (by
 LVS). `signoff/pending` lists every open item with its reason, and CI prints it.
 
 ## Real-number model

@@ -10,8 +10,8 @@ at the end.
 
 Every figure of lna below comes from the core extracted from its drawing (Magic, capacitance
 only) between the off-core coils and the route estimates of ip/lna.sp, from
-`signoff run signoff/lna.toml --release` (`make release`) started at 13:56 UTC on 2026-12-26 on 53ffb96
-(SIGNOFF PASS), unless a table names another run. Noise figures come from ngspice's `.noise`
+`signoff run signoff/lna.toml --release` (`make release`) started at 17:55 UTC on 2026-12-26, on the
+circuit of the commit that brought the 10 ohm gate stopper (SIGNOFF PASS), unless a table names another run. Noise figures come from ngspice's `.noise`
 analysis at 2.44 GHz, referred to a 290 K source. The model's figures come from the real-number
 model, whose parameters the model bench takes from the schematic blocks (each with the extracted
 wiring of its own nets). The worst column is picked by kelvane.corners.
@@ -50,31 +50,34 @@ Before every RF bench the bench fixture trims the bank code at gain code 0, then
 |---|---|---|---|---|---|---|---|---|
 | corner (process, VDD, temperature, poly and MIM) | | tt, 1.80 V, 27 C | ss, 1.62 V, 85 C, low | ss, 1.62 V, -40 C, high | ff, 1.98 V, -40 C, high | | | |
 | bank code after the trim | | 0 | 1 | 0 | 0 | | | extracted |
-| gain code after the trim | | 12 | 5 | 16 | 20 | | | extracted |
-| S21, lowest in band | >= 8 | 8.19 | 8.18 | 8.11 | 8.24 | 8.11 at ss_cold | dB | extracted |
-| S21, highest in band | project: <= 13.5 | 8.45 | 8.23 | 8.24 | 8.32 | 8.45 at tt | dB | extracted |
-| S11, highest in band | <= -7 | -17.4 | -19.4 | -16.1 | -16.8 | -16.1 at ss_cold | dB | extracted |
-| noise figure at 2.44 GHz | <= 5 (stretch 3.5) | 4.54 | 4.73 | 4.17 | 4.48 | 4.73 at ss_hot | dB | extracted, .noise |
-| input IP3, stepped single tone | >= -10 (stretch -5) | -1.37 | -2.61 | -3.21 | -0.66 | -3.21 at ss_cold | dBm | extracted |
-| input IP3, two tones 2.440/2.450 GHz | project: >= -10 | -1.26 | -2.54 | -3.17 | -0.58 | -3.17 at ss_cold | dBm | extracted |
-| system cascade with a -8.7 dBm mixer | project: >= -17.5 | -17.20 | -17.08 | -17.09 | -17.11 | -17.20 at tt | dBm | extracted |
-| input 1 dB compression | >= -22 | -10.8 | -12.2 | -12.9 | -9.7 | -12.9 at ss_cold | dBm | extracted |
-| Rollett K, lowest 10 MHz to 10 GHz | > 1 | 80.4 | 90.6 | 108.7 | 70.5 | 70.5 at ff_cold | | extracted |
-| abs(Delta), highest 10 MHz to 10 GHz | < 1 | 0.53 | 0.48 | 0.53 | 0.63 | 0.63 at ff_cold | | extracted |
-| whole-circuit transient gain | >= 8 | 8.35 | 8.22 | 8.20 | 8.30 | 8.20 at ss_cold | dB | extracted |
+| gain code after the trim | | 14 | 7 | 18 | 22 | | | extracted |
+| S21, lowest in band | >= 8 | 8.08 | 8.08 | 8.13 | 8.17 | 8.08 at ss_hot | dB | extracted |
+| S21, highest in band | project: <= 13.5 | 8.40 | 8.13 | 8.24 | 8.22 | 8.40 at tt | dB | extracted |
+| S11, highest in band | <= -7 | -17.5 | -19.4 | -16.1 | -16.9 | -16.1 at ss_cold | dB | extracted |
+| noise figure at 2.44 GHz | <= 5 (stretch 3.5) | 3.79 | 4.03 | 3.53 | 3.86 | 4.03 at ss_hot | dB | extracted, .noise |
+| input IP3, stepped single tone | >= -10 (stretch -5) | -1.19 | -2.45 | -3.16 | -0.52 | -3.16 at ss_cold | dBm | extracted |
+| input IP3, two tones 2.440/2.450 GHz | project: >= -10 | -1.08 | -2.37 | -3.03 | -0.45 | -3.03 at ss_cold | dBm | extracted |
+| system cascade with a -8.7 dBm mixer | project: >= -17.5 | -17.12 | -16.98 | -17.10 | -17.02 | -17.12 at tt | dBm | extracted |
+| input 1 dB compression | >= -22 | -10.6 | -12.0 | -12.8 | -9.5 | -12.8 at ss_cold | dBm | extracted |
+| Rollett K, lowest 10 MHz to 10 GHz | > 1 | 81.5 | 91.6 | 110.3 | 71.7 | 71.7 at ff_cold | | extracted |
+| abs(Delta), highest 10 MHz to 10 GHz | < 1 | 0.58 | 0.57 | 0.59 | 0.64 | 0.64 at ff_cold | | extracted |
+| whole-circuit transient gain | >= 8 | 8.28 | 8.11 | 8.21 | 8.21 | 8.11 at ss_hot | dB | extracted |
 | supply current, idle | <= 14 at tt | 12.07 | | | | | mA | extracted |
-| smallest bank step | project: >= 3 | 5.41 | 5.22 | 5.49 | 5.58 | 5.22 at ss_hot | % | extracted |
-| model S21 at 2.44 GHz | >= 8 | 8.46 | 8.40 | 8.36 | 8.37 | 8.36 at ss_cold | dB | model |
-| model S21 against the circuit's | <= 1 | 0.11 | 0.17 | 0.14 | 0.06 | 0.17 at ss_hot | dB | model, extracted |
-| model two-tone IIP3 against the circuit's stepped-tone fit | <= 1 | 0.00 | 0.19 | 0.02 | 0.22 | 0.22 at ff_cold | dB | model, extracted |
+| smallest bank step | project: >= 3 | 5.39 | 5.21 | 5.48 | 5.56 | 5.21 at ss_hot | % | extracted |
+| model S21 at 2.44 GHz | >= 8 | 8.39 | 8.30 | 8.37 | 8.30 | 8.30 at ss_hot | dB | model |
+| model S21 against the circuit's | <= 1 | 0.12 | 0.18 | 0.15 | 0.08 | 0.18 at ss_hot | dB | model, extracted |
+| model two-tone IIP3 against the circuit's stepped-tone fit | <= 1 | 0.06 | 0.12 | 0.06 | 0.19 | 0.19 at ff_cold | dB | model, extracted |
 
-Under mismatch (16 fixed-seed samples at tt, each trimming its own gain code: 11 in four samples,
-12 in eleven, 13 in one) S21 stays between 8.07 and 8.28 dB, the input IP3 between -2.08 and
--1.13 dBm, the system cascade between -17.29 and -17.08 dBm and the supply current between 10.93
-and 12.51 mA. The trim raises the noise figure, since the gain it removes weighs the tank and the
-follower more: 4.17 to 4.73 dB against 2.40 to 4.15 dB at gain code 0 (the run of 2026-12-25,
-before the trim). The stretch noise figure of 3.5 dB is missed at every corner; the design notes
-record three attempts at it (section Stretch noise figure).
+Under mismatch (16 fixed-seed samples at tt, each trimming its own gain code: 12 in three samples,
+13 in five, 14 in eight) S21 stays between 8.07 and 8.30 dB, the input IP3 between -1.91 and
+-1.03 dBm, the system cascade between -17.34 and -17.11 dBm and the supply current between 11.12
+and 12.46 mA. The trim raises the noise figure, since the gain it removes weighs the tank and the
+follower more: the model bench's composed blocks read 1.91 to 3.35 dB at gain code 0 and 3.43 to
+3.93 dB at the trimmed code over the four corners (the same run). The follower's gate stopper is
+10 ohm of n+ poly, which keeps the noise figure inside 5 dB at the hot, 1.62 V crossings with high
+passives, where the 105 ohm stopper it replaced left 5.11 and 5.30 dB (section Crossings). The
+stretch noise figure of 3.5 dB is still missed at every corner (3.53 dB at ss_cold, 4.03 dB at
+ss_hot); the design notes record the attempts at it (section Stretch noise figure).
 
 ## Curves
 
@@ -154,9 +157,10 @@ variance, reset, unknown codes and outputs).
 The system budget asks for -17.5 dBm of input IP3 across the LNA and the mixer, with
 1/IIP3_sys = 1/IIP3_lna + G/IIP3_mixer in milliwatts and G the LNA's gain; with the budget's
 -8.7 dBm mixer that allows at most about 8.6 dB of LNA gain, while S21 must stay at least 8 dB
-across the band. Untrimmed, the gain spans 9.2 to 13.0 dB over the corners, and one die's gain
-moves 0.8 dB with supply alone (ss devices at -40 C with high passives read 11.56-11.74 dB at
-1.62 V and 12.38 dB at 1.98 V before the trim). A code set once at test therefore cannot hold the
+across the band. Untrimmed, the gain spans 9.5 to 13.6 dB at 2.44 GHz over the corners, and
+one die's gain moves 0.8 dB with supply alone (ss devices at -40 C with high passives read
+11.56-11.74 dB at 1.62 V and 12.38 dB at 1.98 V untrimmed, in a run with the earlier 105 ohm gate
+stopper). A code set once at test therefore cannot hold the
 window: **the radio sets the gain code at power-up and again whenever its temperature or supply
 reading moves**, after the bank code, as the benches do at every corner, crossing and mismatch
 sample:
@@ -171,35 +175,40 @@ cascade at each:
 
 | corner | bank code | gain code | S21 at code 0, 2.44 GHz (dB) | S21 in band, trimmed (dB) | LNA IIP3 (dBm) | cascade with a -8.7 dBm mixer (dBm) | mixer IIP3 for -17.5 dBm (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 12 | 10.93 | 8.19 to 8.45 | -1.37 | -17.20 | -9.0 |
-| ss_hot | 1 | 5 | 9.22 | 8.18 to 8.23 | -2.61 | -17.08 | -9.1 |
-| ss_cold | 0 | 16 | 11.73 | 8.11 to 8.24 | -3.21 | -17.09 | -9.1 |
-| ff_cold | 0 | 20 | 13.02 | 8.24 to 8.32 | -0.66 | -17.11 | -9.1 |
+| tt | 0 | 14 | 11.36 | 8.08 to 8.40 | -1.19 | -17.12 | -9.1 |
+| ss_hot | 1 | 7 | 9.54 | 8.08 to 8.13 | -2.45 | -16.98 | -9.2 |
+| ss_cold | 0 | 18 | 12.28 | 8.13 to 8.24 | -3.16 | -17.10 | -9.1 |
+| ff_cold | 0 | 22 | 13.55 | 8.17 to 8.22 | -0.52 | -17.02 | -9.2 |
 
-The 16 mismatch samples at tt chose codes 11 to 13. At the crossings of the specification's
-ranges the codes run from 6 to 18 (next section).
+The 16 mismatch samples at tt chose codes 12 to 14. At the crossings of the specification's
+ranges the codes run from 8 to 20 (next section). Untrimmed, ff_cold's gain (13.55 dB at
+2.44 GHz) would pass the project's 13.5 dB ceiling; the ceiling is judged, as every row, at the
+code the radio sets.
 
 ## Crossings
 
 Each block's shortest bench was run once outside CI at the crossings of the specification's
-ranges, with the bank and gain codes trimmed at each (`make crossings`, and `signoff sim
-benches/crossings.toml tone --corner CORNER` at the three crossings likeliest to hurt linearity,
-2026-12-26, extracted; the mirror bench on the schematic since it reads device currents). Every
-crossing found its codes (gain codes 6 to 18) and every block works. Every row of the
-specification holds there except the noise figure at two crossings, listed in signoff/pending.
-The worst figures there are:
+ranges, with the bank and gain codes trimmed at each (the nine crossings of `make crossings`, run
+side by side, and `signoff sim benches/crossings.toml tone --corner CORNER` at the three crossings
+likeliest to hurt linearity, 2026-12-26, extracted; the mirror bench on the schematic since it
+reads device currents). Every crossing found its codes (gain codes 8 to 20), every block works
+and every row of the specification holds. The worst figures there are:
 
 | figure | worst crossing | value |
 |---|---|---|
-| S21, lowest in band | ss, 1.62 V, -40 C, low passives | 8.06 dB |
-| S21, highest in band | ss, 1.98 V, -40 C, high passives | 8.36 dB |
-| S11, highest in band | ff, 1.62 V, 85 C, high passives | -13.9 dB |
-| noise figure | ss, 1.62 V, 85 C, high passives | 5.30 dB, above the 5 dB row (and 5.11 dB with ff devices there) |
-| input IP3 | ss, 1.62 V, -40 C, low passives | -3.47 dBm |
-| system cascade with a -8.7 dBm mixer | ss, 1.62 V, -40 C, low passives | -17.00 dBm |
-| Rollett K, lowest | ff, 1.98 V, -40 C, low passives | 53.5 |
+| S21, lowest in band | ff, 1.62 V, 85 C, low passives | 8.06 dB |
+| S21, highest in band | ss, 1.62 V, 85 C, high passives | 8.39 dB |
+| S11, highest in band | ff, 1.62 V, 85 C, high passives | -14.0 dB |
+| noise figure | ss, 1.62 V, 85 C, high passives | 4.55 dB (4.46 dB with ff devices there) |
+| input IP3 | ss, 1.62 V, -40 C, low passives | -3.38 dBm |
+| system cascade with a -8.7 dBm mixer | ss, 1.98 V, -40 C, high passives | -17.09 dBm |
+| Rollett K, lowest | ff, 1.98 V, -40 C, low passives | 52.2 |
 | I(M1)/(100/6 IREF) | ss, 1.62 V, -40 C, low passives | 0.969 |
 | M1 V_DS | ss, 1.62 V, -40 C, low passives | 0.26 V |
+
+With the follower's earlier 105 ohm gate stopper the noise figure read 5.30 and 5.11 dB at the
+two hot, 1.62 V crossings with high passives, above the 5 dB row; the 10 ohm stopper mends them
+(doc/design-notes.md, Crossings).
 
 ## Bias and start-up
 
@@ -214,13 +223,14 @@ corners, so the idle current is read from 700 to 800 ns and the tone follows at 
 ## Block benches
 
 These are design aids and gate nothing, except blk_tank's smallest step, which row bank_step
-holds in the sign-off run. With the gain trim, on 2026-12-26 (`signoff sim signoff/lna.toml
-BENCH --corner CORNER`, the runs of `make blocks`): blk_mirror on the schematic, since it reads
-device currents, blk_tank and blk_trim on the extracted core, each at the codes its fixture
-trimmed, and blk_gm3 on the schematic at tt. blk_gm3 at the other three corners is from
-`make blocks` on 2026-12-25, before the trim; M1 and its bias are the same circuit, and at tt the
-run of 2026-12-26, tabled here, reads the stage's Gm 0.1 mS below that run and the rest the same
-to the printed digits.
+holds in the sign-off run. blk_tank and blk_trim ran on the extracted core with the 10 ohm gate
+stopper, each at the codes its fixture trimmed (`signoff sim signoff/lna.toml BENCH --corner
+CORNER`, 2026-12-26). blk_mirror and blk_gm3 ran on the schematic, since they read device
+currents, before the stopper changed (blk_mirror with the gain trim on 2026-12-26, blk_gm3 at tt
+on 2026-12-26 and at the other three corners with `make blocks` on 2026-12-25, before the trim;
+at tt the run of 2026-12-26 read the stage's Gm 0.1 mS below that run and the rest the same to
+the printed digits). The stopper carries no DC current and sits after the tank, so their bias
+figures and M1's stage are the same circuit's.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | unit |
 |---|---|---|---|---|---|
@@ -228,8 +238,8 @@ to the printed digits.
 | I(M4) / (40 I(M4R)) | 0.988 | 0.968 | 0.968 | 1.004 | |
 | follower current I(M4) | 5.30 | 4.67 | 4.53 | 6.39 | mA |
 | M1 V_DS, M1 replica V_DS | 0.389, 0.343 | 0.368, 0.337 | 0.259, 0.232 | 0.395, 0.332 | V |
-| tank centre, codes 0 / 1 / 2 / 3 (extracted) | 2.62 / 2.41 / 2.25 / 2.12 | 2.74 / 2.53 / 2.37 / 2.24 | 2.49 / 2.29 / 2.14 / 2.01 | 2.51 / 2.30 / 2.14 / 2.02 | GHz |
-| tank loaded Q at code 1 (extracted) | 2.96 | 2.70 | 3.20 | 3.18 | |
+| tank centre, codes 0 / 1 / 2 / 3 (extracted) | 2.62 / 2.41 / 2.25 / 2.13 | 2.74 / 2.53 / 2.38 / 2.25 | 2.49 / 2.29 / 2.14 / 2.01 | 2.51 / 2.30 / 2.15 / 2.02 | GHz |
+| tank loaded Q at code 1 (extracted) | 3.05 | 2.77 | 3.31 | 3.29 | |
 | M1 current density, operating point | 18.6 | 18.3 | 18.5 | 19.3 | uA/um |
 | M1 current density at its gm3 null (at its V_DS) | 13.4 | 12.1 | 10.8 | 14.8 | uA/um |
 | M1's own intercept (gate-source peak) | 0.69 | 0.66 | 0.54 | 0.73 | V |
@@ -237,9 +247,9 @@ to the printed digits.
 
 M1 sits 1.3 to 1.7 times above the current density of its own gm3 null, on the compressive
 side, at every corner. The bank spans 20 to 22 % in steps of 6.6 to 7.2 % on average, the
-smallest 5.2 to 5.6 %. blk_trim at tt (extracted) reads S21 at 2.44 GHz from 10.93 dB at gain
-code 0 to 2.32 dB at code 31, each step up to 0.24 dB deeper than 20 log((50-k)/50), the deepest
--8.62 dB against -8.40 dB.
+smallest 5.2 to 5.6 %. blk_trim at tt (extracted) reads S21 at 2.44 GHz from 11.36 dB at gain
+code 0 to 2.70 dB at code 31, each step up to 0.26 dB deeper than 20 log((50-k)/50), the deepest
+-8.66 dB against -8.40 dB.
 
 ## Layout
 
@@ -373,7 +383,9 @@ Each plot is drawn by kelvane.plots (`make lnad-plots RUN="..."`) from the sign-
 above, on the extracted core, and names that run under its title. The Sdd plots show tt and the
 corner with the lowest Sdd21 in band, ss_hot, picked from the run's figures; the stepped-tone plot
 shows, in each setting, tt beside the corner of that setting's lowest IIP3, where the linearity
-rows are decided, picked from the fits of the four corners' tone runs. The stepped-tone plot is
+rows are decided, picked from the fits of the four corners' tone runs (since 2026-12-26 the
+tone_high and tone_low decks as the model bench runs them, whose fits the linearity rows read).
+The stepped-tone plot is
 drawn from the run of `signoff run signoff/lnad.toml` in `.ci/run` on a clean clone of 53ffb96
 (2026-12-26), whose figures its legend gives (within 0.06 dB of the table's).
 

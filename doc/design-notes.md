@@ -128,24 +128,31 @@ blk_tank, sp, noise and func, and tone at the three crossings likeliest to hurt 
 - With the gain trim, on the extracted core, with `make crossings` and `signoff sim
   benches/crossings.toml tone --corner CORNER` at ss, 1.62 V, -40 C with low passives, ss,
   1.98 V, -40 C with high passives and ff, 1.62 V, 85 C with low passives, on 2026-12-26. Every
-  crossing found its codes: gain codes 6 to 18, bank codes 0 to 1. S21 across the band reads
-  8.06 to 8.36 dB, the worst S11 -13.9 dB (ff, 1.62 V, 85 C, high passives), the least K 53.5,
-  the lowest IIP3 -3.47 dBm and P1dB -13.24 dBm, and the cascade -17.00 dBm at worst (all three
-  ss, 1.62 V, -40 C, low passives). The mirror ratio stays within 0.969 to 1.016 and M1 keeps
-  0.26 V of V_DS. The trim's centre lies 2.0 to 4.6 % above 2.44 GHz. **Two crossings miss the
-  noise-figure row:** 5.30 dB with ss devices at 1.62 V and 85 C with high passives, and 5.11 dB
-  with ff devices there (both gain code 12); the other seven read 3.70 to 4.89 dB. The trim
-  leaves 8.05 dB of gain at every crossing, so the follower and the tank weigh as much at each;
-  the high passives' larger load resistance and the hot devices add the rest. Both misses stand
-  in signoff/pending with their figures. The first lever is the stretch-noise attempt below, the
-  follower's stopper as 10 ohm of res_generic_po (W = 5.73 um, L = 1.2 um): on a scratch copy's
-  schematic it reads 4.18 and 4.05 dB at these two crossings against 5.01 and 4.88 dB for the
-  schematic as it stands (`signoff sim benches/crossings.toml sp noise --schematic`,
-  2026-12-26), with the trim two codes deeper. It changes lna_buffer, which lnad includes and
-  draws, so lnad would be signed off again with it; it is not built here.
+  crossing found its codes (gain codes 6 to 18) and every other row held, but **two crossings
+  missed the noise-figure row:** 5.30 dB with ss devices at 1.62 V and 85 C with high passives,
+  and 5.11 dB with ff devices there (both gain code 12). Cause: the trim leaves 8.05 dB of gain
+  at every crossing, so the stages after the tank weigh as much at each, and the follower's
+  105 ohm res_high_po gate stopper was the largest of them (a quarter of the added noise at
+  ss_hot, more than half of that in its contact heads; section Stretch noise figure); the high
+  passives' larger load resistance and the hot devices add the rest. Fix: lna's stopper is 10 ohm
+  of n+ poly (res_generic_po, W = 5.73 um, L = 1.2 um), the first stretch-noise attempt below.
+  It raises the untrimmed gain 0.3 to 0.5 dB, which the trim takes back two codes deeper; on the
+  schematic the two crossings read 4.18 and 4.05 dB with it (`signoff sim benches/crossings.toml
+  sp noise --schematic`, 2026-12-26). Kelvane-D keeps its 105 ohm stopper (ip/lnad_buffer.sp):
+  it has no gain trim to take the rise back, and its rows are signed off with it.
+- With the 10 ohm stopper, on the extracted core, with the nine crossings run side by side
+  (each as `make crossings` runs it) and `signoff sim benches/crossings.toml tone --corner
+  CORNER` at the same three crossings, on 2026-12-26. Every crossing found its codes (gain codes
+  8 to 20, bank codes 0 to 1) and every row of the specification holds at every crossing. S21
+  across the band reads 8.06 to 8.39 dB, the worst S11 -14.0 dB (ff, 1.62 V, 85 C, high
+  passives), the least K 52.2 (ff, 1.98 V, -40 C, low passives). The noise figure reads 3.02 to
+  4.55 dB, the highest 4.55 dB with ss devices at 1.62 V and 85 C with high passives and 4.46 dB
+  with ff devices there. The lowest IIP3 is -3.38 dBm and P1dB -13.19 dBm (ss, 1.62 V, -40 C, low
+  passives), and the cascade -17.09 dBm at worst (ss, 1.98 V, -40 C, high passives). The mirror
+  ratio stays within 0.969 to 1.016 and M1 keeps 0.26 V of V_DS (blk_mirror on the schematic).
+  The trim's centre lies 1.9 to 4.7 % above 2.44 GHz.
 
-No crossing was added as a row: the two misses are listed instead, since no row of the
-locked corners fails with them.
+No crossing was added as a row: every row holds at every crossing with the 10 ohm stopper.
 
 ## Benches and measurement code
 
@@ -292,7 +299,8 @@ The block bench blk_trim (`make blocks`) prints S21 at 2.44 GHz at each code aga
 tt`, 2026-12-26) every step reads up to 0.24 dB deeper than the ideal split, the deepest
 -8.62 dB against -8.40 dB, within 0.5 dB (on the schematic -8.74 dB): the dumped current returns
 through the core's VDD node, which the tank's decoupling holds behind the supply route, and the
-model bench now composes that return (section Model).
+model bench now composes that return (section Model). With the 10 ohm gate stopper the same
+run reads every step up to 0.26 dB deeper, the deepest -8.66 dB (2026-12-26).
 
 With the trim, `signoff run signoff/lna.toml --release` (2026-12-26, extracted, SIGNOFF PASS)
 chose gain codes 12, 5, 16 and 20 at tt, ss_hot, ss_cold and ff_cold (11 to 13 over the 16
@@ -301,7 +309,11 @@ mismatch samples), S21 across the band 8.11 to 8.45 dB and the cascade -17.20 to
 (the tank and the follower swing less), to -3.21 dBm at worst (ss_cold). The noise figure rose as
 the plan foresaw, to 4.54, 4.73, 4.17 and 4.48 dB (from 3.30, 4.15, 2.64 and 2.40 dB untrimmed):
 the plan's hand estimate for ss_hot was about 4.7 dB. With 0.27 dB left at ss_hot, the corners
-hold the 5 dB row; two crossings do not (section Crossings). The trimmed tone and func runs,
+hold the 5 dB row; two crossings did not (section Crossings). With the 10 ohm gate stopper that
+mends them, `make release` (started 17:55 UTC on 2026-12-26, SIGNOFF PASS) chose codes 14, 7, 18
+and 22 (12 to 14 over the samples), with S21 across the band 8.08 to 8.40 dB, the cascade -17.12
+to -16.98 dBm (-17.34 dBm at worst under mismatch), IIP3 -3.16 dBm at worst (ss_cold) and the
+noise figure 3.53 to 4.03 dB. The trimmed tone and func runs,
 timed on a clean copy at tt before the benches were switched over (with another run sharing the
 machine, 2026-12-26), took 121 s and 46 s of wall time (106 s and 38 s of CPU); the search took
 three AC runs of the band (code 0 and two searching) after the bank's four, at every corner.
@@ -355,8 +367,17 @@ devices swapped in by hand (no wiring for them):
 
 Attempt 3 meets the stretch row in the estimate, with 0.13 dB to spare before its wiring is
 counted. It needs a new 84 um device in the bias block and 20 more sink fingers, which do not fit
-the drawn bias and follower rings as they stand, so it is not drawn here. The stretch NF stays
-missed at ss_hot (4.15 dB, extracted), and the figure is printed by every run.
+the drawn bias and follower rings as they stand, so it is not drawn here. The stretch NF stayed
+missed at ss_hot (4.15 dB, extracted, before the gain trim).
+
+With the gain trim, attempt 1 is lna's design (section Crossings): the trim takes back the gain
+it adds, so neither the ceiling nor the mixer's IIP3 is asked for more. It is drawn as n+ poly
+between licon heads in the follower's ring, and the extracted core with the trim reads 3.79,
+4.03, 3.53 and 3.86 dB at tt, ss_hot, ss_cold and ff_cold (`make release`, started 17:55 UTC on
+2026-12-26), against 4.54, 4.73, 4.17 and 4.48 dB with the 105 ohm stopper at the trimmed codes.
+The trim still costs noise, since the gain it removes weighs the tank and the follower more, so
+the stretch row stays missed at every corner (3.53 dB at ss_cold, 4.03 dB at ss_hot), and every
+run prints it.
 
 ## Kelvane-D: the lowest setting's linearity
 
@@ -587,16 +608,39 @@ earlier runs, and lna's share grew in about the same ratio. Of lna's rows, the 2
 took 1456 s of worker time, the four model benches 575 s, the 20 func runs 432 s and the four
 two-tone runs 407 s (read from the run folders' times). A second run on 1a8d006 with nothing
 else on the machine read lna's rows in 1562 s (it was stopped after them), so the other runs did not set the pace: the
-two-core run is over its 90-minute target, and the item stands in signoff/pending. No transient
-has yet been shortened for the steering.
+two-core run was over its 90-minute target. Two changes since bear on the time:
 
-Each planted slip is caught by the shortest bench that can catch it: the stopper slip must move a
-model figure, so it stays on model_gain; the bank switch slip on blk_tank (AC only); Kelvane-D's
-steering slip on sp's gain_step; both layout slips on LVS. With the gain trim the stopper slip
-still fails model_gain, since its 1.6 kohm leaves S21 near 1 dB at code 0, which the trim cannot
-restore (schematic, `signoff sim signoff/lna.toml sp` on a patched copy, 2026-12-26: 1.14 dB at
-tt); the bank switch slip still fails bank_step, which the gain code does not touch; the trim's
-own slip fails system_iip3 on the tone bench (section Gain trim).
+- **Kelvane-D's linearity rows ran the decks that the model bench runs.** The model bench runs
+  the tone_high and tone_low decks at every corner as its reference, and the tone_high and
+  tone_low benches ran them again for iip3_high, p1db_low and iip3_low (23 and 18 CPU-minutes
+  over the four corners in the eight-core run on 00ea162, before the steps were shortened). Fix:
+  the three rows read the model bench's fits of the same decks (model.circuit_iip3_high_dbm,
+  circuit_p1db_low_dbm and circuit_iip3_low_dbm, with `cell = "lnad_core"`), fitted as
+  kelvane.tone fits them; tests/test_lnad_model.py checks that both fits print the same
+  figures for one ladder. The tone benches stay for runs of one setting, and `make lnad-plots`
+  reads the tones from the model bench's folders.
+- **The stopper slip ran four model benches.** Aimed at nf since the 10 ohm stopper, it runs four
+  noise benches instead (the list of slips above); the model slip that took model_gain over runs
+  the four model benches again.
+
+Each planted slip is caught by the shortest bench that can catch it: the bank switch slip on
+blk_tank (AC only); Kelvane-D's steering slip on sp's gain_step; both layout slips on LVS. With
+the gain trim and the 105 ohm stopper, the stopper slip (1.6 kohm) still failed model_gain, since
+it left S21 near 1 dB at code 0, which the trim cannot restore (schematic, `signoff sim
+signoff/lna.toml sp` on a patched copy, 2026-12-26: 1.14 dB at tt); the bank switch slip still
+fails bank_step, which the gain code does not touch; the trim's own slip fails system_iip3 on
+the tone bench (section Gain trim).
+
+- **The 10 ohm stopper left the stopper slip to the trim.** Drawn 0.35 um wide, the n+ poly
+  stopper is about 165 ohm, and the trim takes back the gain it costs (S21 8.15 dB at ss_hot,
+  code 5 against 7; schematic, `signoff sim signoff/lna.toml sp noise` on a patched copy,
+  2026-12-26), so model_gain no longer fails. Its noise stays: 5.22 dB at ss_hot on the schematic
+  and in the release run's faults check. Fix: the slip is aimed at nf, on the noise bench, four
+  short runs in place of four model runs. model_gain keeps a slip of its own in the model view,
+  tests/faults/model_code_reversed.patch, which reads the gain code port with its bits reversed:
+  at ss_hot code 7 reads as 28, and the model's S21 falls to 2.27 dB against the circuit's
+  8.12 dB (`signoff sim signoff/lna.toml model --corner ss_hot` on a patched copy, 2026-12-26).
+  At tt, code 14 reads the same either way, which is why the row is judged at every corner.
 
 The figures before and after, each row's worst over its corners and samples and its largest
 change at any one corner or sample, in dB, dBm or the row's unit. Before: `signoff run
