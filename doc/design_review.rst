@@ -467,8 +467,10 @@ tt, started at 13:56 UTC on 2026-12-26 on 53ffb96 (SIGNOFF PASS), unless the row
        wall at tt, with another run sharing the machine)
      - ``.ci/run`` on a clean clone pinned to two cores (README): green in 101.3 minutes on
        53ffb96 with other runs on the remaining cores for its first 35 minutes, Kelvane-D's
-       unchanged rows 1.5 times their earlier time too
-     - open: over the 90-minute target (a quiet run read lna's rows at the same pace); in
+       unchanged rows 1.5 times their earlier time too; since then Kelvane-D's tones run once a
+       corner and the stopper slip runs noise benches; on eight cores green in 64.9 minutes on
+       ff8a66d, a machine on which a two-core stepped-tone run took about three times as long
+     - open: the two-core run on ff8a66d was stopped after 35 minutes and not timed; in
        signoff/pending
    * - GT-5
      - a smaller unit moves the replica's model bin and lnad

@@ -252,8 +252,17 @@ above). signoff/lnad_core.toml's layout slip is caught by LVS.
 
 `signoff run signoff/lnad.toml` took 14.2 minutes on eight cores in the run above, where the
 model bench's four runs (about 9 minutes each) were queued behind the tone and step runs. With
-the model rows listed first, those runs start first, and Kelvane-D's rows took 679 s and its slip
-26 s in the CI run below. `signoff run signoff/lnad_core.toml` takes about 30 s with its slip.
+the model rows listed first, those runs start first. The linearity rows (iip3_high, p1db_low,
+iip3_low) read the model bench's own runs of the tone_high and tone_low decks on the extracted
+core, fitted as kelvane.tone fits them, so each tone runs once a corner; signoff marks these rows
+as met on the schematic, since the model bench also holds the schematic blocks, but their figures
+are the extracted core's. At ss_cold the model bench's runs read -2.397, -8.986 and 0.788 dBm
+against -2.409, -8.985 and 0.788 dBm from the tone benches' runs of the same decks on the same
+commit (`signoff sim signoff/lnad.toml tone_high|tone_low --corner ss_cold`, 2026-12-26); the
+model bench composes the decks with kelvane.deck rather than signoff's runner, and the cause of
+the 0.011 dB was not traced. Kelvane-D's rows took 1532 s and its slip 71 s in the eight-core run
+on ff8a66d (CI table below).
+`signoff run signoff/lnad_core.toml` takes about 30 s with its slip.
 
 ## Sign-off
 
@@ -266,8 +275,8 @@ SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 `signoff/lna.toml` holds the whole specification and the project's own rows, the system cascade
 among them; both end SIGNOFF PASS, and both pass their release bars (`make release`, which runs
 `signoff run --release` on each, not part of CI; SIGNOFF PASS on 2026-12-26). The stretch noise
-figure is printed as missed and gates nothing. The two items in `signoff/pending`, the noise figure
-at two crossings and the two-core CI time, are the project's own and are printed by CI. `signoff/lnad.toml` holds Kelvane-D's rows, which are the project's own and have
+figure is printed as missed and gates nothing. The one item in `signoff/pending`, the two-core CI
+time, is the project's own and is printed by CI. `signoff/lnad.toml` holds Kelvane-D's rows, which are the project's own and have
 no locked file, on lna's corners and on the extracted core, and `signoff/lnad_core.toml` signs
 off its drawn core alone; both end SIGNOFF PASS.
 
@@ -304,7 +313,8 @@ signoff, ngspice, Magic, Netgen and the SKY130 kit under $PDK_ROOT on the machin
 
 A machine that runs CI may have two cores, and CI's limit is 120 minutes, so the two-core run is
 to stay under 90. The runs below are `.ci/run` on a clean clone with an empty HOME on
-2026-12-26, each with 285 tests passed and all four configurations SIGNOFF PASS:
+2026-12-26, each with all four configurations SIGNOFF PASS (285 tests where the row does not
+say otherwise):
 
 | run | whole | tests | lna's rows | lna's slips | Kelvane-D's rows | Kelvane-D's slip |
 |---|---|---|---|---|---|---|
@@ -312,20 +322,22 @@ to stay under 90. The runs below are `.ci/run` on a clean clone with an empty HO
 | pinned to two cores, on 2e7042c, before the gain code (253 tests) | 66.0 min | 99 s | 998 s | 356 s | 2364 s | 44 s |
 | pinned to two cores, on 53ffb96, with the gain code; other runs on the remaining six cores for its first 35 minutes | 101.3 min | 156 s | 1536 s | 571 s | 3586 s | 67 s |
 | eight cores, on 6e987bf, with the gain code | 43.2 min | 143 s | 630 s | 345 s | 1295 s | 49 s |
+| eight cores, on ff8a66d, with the 10 ohm stopper, the model slip and Kelvane-D's tones once a corner (287 tests) | 64.9 min | 340 s | 1074 s | 646 s | 1532 s | 71 s |
 
-(`taskset -c 0,1 bash .ci/run`, so signoff runs two workers.) **The two-core run is over the
-90-minute target with the gain code**, and stands in signoff/pending: a second run on 1a8d006 with
-nothing else on the machine read lna's rows in 1562 s against 1536 s (it was stopped after lna's
-rows, to free the machine for the eight-core run), so the other runs did not
-set the pace. lna_core's and lnad_core's checks
-with their slips take under a minute each. Kelvane-D's rows, whose circuit the gain code did not
-change, took 3586 s in the run on 53ffb96 against 2364 s on 2e7042c, so the machine of the later
-runs appears about 1.5 times slower; lna's rows and slips grew in about the same ratio (1354 to 2107 s), with the steering's
-devices in every transient, its AC searches and the trim slip's four tone runs. The eight-core
-run with the gain code took 43.2 minutes, against 20.7 on the earlier machine. Before the
-transients were shortened, the two-core run took 125.5 minutes on 00ea162 (with other runs on
-the remaining six cores); doc/design-notes.md (CI on two cores) gives what was shortened and
-every row's figure before and after.
+(`taskset -c 0,1 bash .ci/run`, so signoff runs two workers.) **The two-core time is open**, and
+stands in signoff/pending. The run on 53ffb96 was over the 90-minute target; a second run on
+1a8d006 with nothing else on the machine read lna's rows at the same pace (1562 s against
+1536 s). Since then each of Kelvane-D's stepped tones runs once a corner, since its linearity
+rows read the model bench's runs of the tone decks, and the stopper slip runs four noise benches
+in place of four model benches, while the model slip runs four model benches. The machines
+differ widely: Kelvane-D's rows, whose circuit did not change, took 3586 s on 53ffb96 against
+2364 s on 2e7042c, and on the machine of ff8a66d a stepped-tone run took 180 to 230 s on two
+pinned cores against about 73 s on that of 53ffb96 (the tests 224 s against 156 s). The two-core
+run on ff8a66d was therefore stopped after 35 minutes, in lna's rows, and not timed. lna_core's
+and lnad_core's checks with their slips take under two minutes each. Before the transients were
+shortened, the two-core run took 125.5 minutes on 00ea162 (with other runs on the remaining six
+cores); doc/design-notes.md (CI on two cores) gives what was shortened and every row's figure
+before and after.
 
 ## Layout of the repository
 

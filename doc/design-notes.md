@@ -618,10 +618,25 @@ two-core run was over its 90-minute target. Two changes since bear on the time:
   circuit_p1db_low_dbm and circuit_iip3_low_dbm, with `cell = "lnad_core"`), fitted as
   kelvane.tone fits them; tests/test_lnad_model.py checks that both fits print the same
   figures for one ladder. The tone benches stay for runs of one setting, and `make lnad-plots`
-  reads the tones from the model bench's folders.
+  reads the tones from the model bench's folders. The model bench composes the decks with
+  kelvane.deck, and its runs do not match signoff's to the last digit: at ss_cold iip3_high
+  reads -2.397 dBm against -2.409 dBm from the tone_high bench on the same commit, p1db_low
+  -8.986 against -8.985 dBm and iip3_low 0.788 dBm both (`signoff sim signoff/lnad.toml
+  tone_high|tone_low --corner ss_cold` and the eight-core CI run on ff8a66d, 2026-12-26); the
+  cause of the 0.011 dB was not traced. signoff marks the three rows as met on the schematic,
+  since the model bench also holds the schematic blocks, though the tones run on the extracted
+  core.
 - **The stopper slip ran four model benches.** Aimed at nf since the 10 ohm stopper, it runs four
   noise benches instead (the list of slips above); the model slip that took model_gain over runs
   the four model benches again.
+
+`.ci/run` on a clean clone of ff8a66d with these changes was green on eight cores in 64.9 minutes
+(2026-12-26): lna's rows 1074 s, its slips 646 s (the model slip's four model runs among them),
+Kelvane-D's rows 1532 s and its slip 71 s. That machine is slower again: lna's rows, which did
+not shrink, took 1.7 times as long as on 6e987bf, and on two pinned cores a stepped-tone run took
+180 to 230 s against about 73 s on the machine of the 101.3-minute run. The two-core run on
+ff8a66d was stopped after 35 minutes, in lna's rows, so the two-core time was not measured and
+stays open in signoff/pending.
 
 Each planted slip is caught by the shortest bench that can catch it: the bank switch slip on
 blk_tank (AC only); Kelvane-D's steering slip on sp's gain_step; both layout slips on LVS. With
