@@ -52,7 +52,7 @@ its gm3 null at each corner.
 ## Results
 
 Figures from the extracted core (Magic, capacitance only) between the off-core coils, from
-`signoff run signoff/lna.toml --release` (`make release`, started at 17:55 UTC on 2026-12-26 on the circuit, benches and slips of the commit that brought the 10 ohm gate stopper; the
+`signoff run signoff/lna.toml --release` (`make release`, started at 17:55 UTC on 2026-12-26 on the circuit and benches of ff8a66d, before its model slip was added; the
 whole run, four corners and 16 mismatch samples at tt, and the planted slips; SIGNOFF PASS). Before
 every RF bench the bench fixture trims the bank code at gain code 0 and then the gain code: the
 largest code whose S21 across the band stays at least 8.05 dB (doc/design-notes.md, Gain trim).
@@ -92,7 +92,7 @@ and the noise figure reads 3.53 to 4.03 dB, inside the 5 dB row at every corner 
 crossing of the specification's ranges outside them (4.55 dB at worst, doc/design-notes.md,
 Crossings). The stretch noise figure of 3.5 dB is missed at every corner (doc/design-notes.md,
 Stretch noise figure). The drawn core (180 x 309 um, mostly MIM) passes DRC in KLayout and Magic
-and LVS in `signoff run signoff/lna_core.toml`. The four planted slips are caught: the gate stopper
+and LVS in `signoff run signoff/lna_core.toml`. The four planted slips are caught in the eight-core CI run on ff8a66d: the gate stopper
 drawn narrow by nf (5.22 dB at ss_hot), the model reading its gain code with the bits reversed by
 model_gain (2.27 dB at ss_hot), the bank switch tied to its drain by bank_step, and the trim's 16-unit group drawn with
 its dump fingers on the tank by system_iip3 (-18.93 dBm at ff_cold); so is the layout slip (by

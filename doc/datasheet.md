@@ -11,7 +11,7 @@ at the end.
 Every figure of lna below comes from the core extracted from its drawing (Magic, capacitance
 only) between the off-core coils and the route estimates of ip/lna.sp, from
 `signoff run signoff/lna.toml --release` (`make release`) started at 17:55 UTC on 2026-12-26, on the
-circuit of the commit that brought the 10 ohm gate stopper (SIGNOFF PASS), unless a table names another run. Noise figures come from ngspice's `.noise`
+circuit and benches of ff8a66d (SIGNOFF PASS), unless a table names another run. Noise figures come from ngspice's `.noise`
 analysis at 2.44 GHz, referred to a 290 K source. The model's figures come from the real-number
 model, whose parameters the model bench takes from the schematic blocks (each with the extracted
 wiring of its own nets). The worst column is picked by kelvane.corners.
