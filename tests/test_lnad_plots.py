@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import numpy
 import pytest
 
-from kelvane import plots
+from kelvane import lna_plots, lnad_plots, mode_plot, plot_common
 from kelvane import post as post_module
 from kelvane.rawfile import RawError
 from spice import CASES, ROOT, deck, failed, figures, post, simulate, write_raw
@@ -145,7 +145,7 @@ def runs(tmp_path, sp_runs, noise_run, tone_run, sp=CORNERS, noise=CORNERS,
     for bench, corners in tones.items():
         for corner in corners:
             source = tone_run[bench][corner] if isinstance(tone_run, dict) else tone_run
-            folder = spec / plots.LNAD_TONE_RUNS / corner
+            folder = spec / lnad_plots.LNAD_TONE_RUNS / corner
             folder.mkdir(parents=True, exist_ok=True)
             cells(folder)
             shutil.copyfile(source / "tone.raw", folder / f"{bench}.raw")
@@ -159,7 +159,7 @@ def runs(tmp_path, sp_runs, noise_run, tone_run, sp=CORNERS, noise=CORNERS,
 
 def test_whole_run_reads_with_the_worst_corner_from_the_data(tmp_path, sp_runs, noise_run,
                                                              tone_run):
-    found = plots.read_lnad(runs(tmp_path, sp_runs, noise_run, tone_run), config(tmp_path))
+    found = lnad_plots.read_lnad(runs(tmp_path, sp_runs, noise_run, tone_run), config(tmp_path))
     assert found.worst == WORST
     assert [corner.name for corner in found.settings] == list(CORNERS)
     for corner in found.settings:
@@ -183,22 +183,22 @@ def test_whole_run_reads_with_the_worst_corner_from_the_data(tmp_path, sp_runs, 
 def test_tones_show_the_corner_of_the_lowest_iip3_from_the_data(tmp_path, sp_runs, noise_run,
                                                                   iip3_runs, values, lowest):
     spec = runs(tmp_path, sp_runs, noise_run, by_corner(iip3_runs, values))
-    found = plots.read_lnad(spec, config(tmp_path))
+    found = lnad_plots.read_lnad(spec, config(tmp_path))
     # the Sdd21 plots keep the corner of the lowest Sdd21
     assert found.worst == WORST
     for bench, corners in values.items():
         fitted = {corner.name: corner.fit["iip3_dbm"] for corner in found.tones[bench]}
         assert fitted == pytest.approx(corners, abs=0.05)
-        shown, words = plots.tone_shown(found.tones[bench])
+        shown, words = plot_common.tone_shown(found.tones[bench])
         assert [corner.name for corner in shown] == list(dict.fromkeys(("tt", lowest[bench])))
         assert words == ("tt (lowest IIP3)" if lowest[bench] == "tt" else
                          f"tt and {lowest[bench]} (lowest IIP3)")
     # each panel's title names its own corner, and the figure's says why
-    drawing = plots.draw_lnad_tones(found, plots.limits(config(tmp_path), plots.LNAD_ROWS),
+    drawing = lnad_plots.draw_lnad_tones(found, plot_common.limits(config(tmp_path), lnad_plots.LNAD_ROWS),
                                     "test")
     assert "corner of the lowest IIP3" in drawing.get_suptitle()
-    for axes, bench in zip(drawing.axes, plots.LNAD_TONES):
-        assert axes.get_title().endswith("\n" + plots.tone_shown(found.tones[bench])[1])
+    for axes, bench in zip(drawing.axes, lnad_plots.LNAD_TONES):
+        assert axes.get_title().endswith("\n" + plot_common.tone_shown(found.tones[bench])[1])
 
 
 def test_a_tie_of_iip3_goes_to_the_first_corner():
@@ -206,10 +206,10 @@ def test_a_tie_of_iip3_goes_to_the_first_corner():
         return [SimpleNamespace(name=name, fit={"iip3_dbm": value})
                 for name, value in zip(CORNERS, values)]
 
-    assert plots.lowest_iip3(corners((0.0, -1.5, -1.5, 2.0))) == "ss_hot"
-    assert plots.lowest_iip3(corners((-2.0, -2.0, -2.0, -2.0))) == "tt"
-    assert plots.lowest_iip3(corners((1.0, 0.5, 0.7, 0.5))) == "ss_hot"
-    shown, words = plots.tone_shown(corners((3.0, 3.0, 2.0, 2.0)))
+    assert plot_common.lowest_iip3(corners((0.0, -1.5, -1.5, 2.0))) == "ss_hot"
+    assert plot_common.lowest_iip3(corners((-2.0, -2.0, -2.0, -2.0))) == "tt"
+    assert plot_common.lowest_iip3(corners((1.0, 0.5, 0.7, 0.5))) == "ss_hot"
+    shown, words = plot_common.tone_shown(corners((3.0, 3.0, 2.0, 2.0)))
     assert [corner.name for corner in shown] == ["tt", "ss_cold"]
     assert words == "tt and ss_cold (lowest IIP3)"
 
@@ -227,7 +227,7 @@ def test_a_tone_fit_without_an_iip3_names_its_bench_and_corner(tmp_path, sp_runs
 
 def test_sweeps_merge_around_the_band(tmp_path, sp_runs, noise_run, tone_run):
     folder = runs(tmp_path, sp_runs, noise_run, tone_run) / "sp" / "tt"
-    corner = plots.lnad_settings(folder, "tt")
+    corner = lnad_plots.lnad_settings(folder, "tt")
     assert numpy.all(numpy.diff(corner.frequency) > 0)
     assert corner.frequency[corner.in_band] == pytest.approx(BAND)
     # the plot sweep's points outside the band: all of them here
@@ -243,7 +243,7 @@ def test_sweeps_merge_around_the_band(tmp_path, sp_runs, noise_run, tone_run):
 def test_a_tie_goes_to_the_first_corner():
     settings = [SimpleNamespace(name=name, sdd21_min_db=value)
                 for name, value in zip(CORNERS, (10.0, 9.5, 9.5, 11.0))]
-    assert plots.worst_corner(settings) == "ss_hot"
+    assert lnad_plots.worst_corner(settings) == "ss_hot"
 
 
 def lnad(spec, out, config_path):
@@ -254,7 +254,7 @@ def lnad(spec, out, config_path):
 def refused(spec, tmp_path, message):
     # the reader and the command both fail with the message, and no plot is written
     with pytest.raises(ValueError, match=message):
-        plots.read_lnad(spec, config(tmp_path))
+        lnad_plots.read_lnad(spec, config(tmp_path))
     result = lnad(spec, tmp_path / "out", config(tmp_path))
     assert failed(result)
     assert message in result.stderr
@@ -294,7 +294,7 @@ def test_a_missing_raw_file_names_it(tmp_path, sp_runs, noise_run, tone_run, ben
     spec = runs(tmp_path, sp_runs, noise_run, tone_run)
     (spec / folder / corner / name).unlink()
     with pytest.raises(ValueError, match=f"{bench} at {corner}: .*{re.escape(name)}"):
-        plots.read_lnad(spec, config(tmp_path))
+        lnad_plots.read_lnad(spec, config(tmp_path))
 
 
 def test_the_plot_sweep_is_read_and_the_wide_sweep_is_not(tmp_path, sp_runs, noise_run,
@@ -303,7 +303,7 @@ def test_the_plot_sweep_is_read_and_the_wide_sweep_is_not(tmp_path, sp_runs, noi
     folder = spec / "sp" / "tt"
     for path in folder.glob("lnad_wide_g*_p*.raw"):
         path.unlink()
-    corner = plots.lnad_settings(folder, "tt")
+    corner = lnad_plots.lnad_settings(folder, "tt")
     # the plot sweep's points and the band sweep's, Sdd21 of the half's pole
     assert numpy.sort(corner.frequency) == pytest.approx(numpy.sort(numpy.concatenate([PLOT,
                                                                                       BAND])))
@@ -315,41 +315,41 @@ def test_the_plot_sweep_is_read_and_the_wide_sweep_is_not(tmp_path, sp_runs, noi
     for path in folder.glob("lnad_plot_g*_p*.raw"):
         path.unlink()
     with pytest.raises(ValueError, match="sp at tt: .*lnad_plot_g0_p1.raw"):
-        plots.read_lnad(spec, config(tmp_path))
+        lnad_plots.read_lnad(spec, config(tmp_path))
 
 
 def test_a_plot_sweep_short_of_2_to_3_ghz_fails(tmp_path):
     folder = simulate(with_plot_sweep((CASES / "pair_sp.sp").read_text(),
                                       "ac lin 11 2.0e9 2.9e9"), tmp_path)
     with pytest.raises(ValueError, match="plot g0 sweep .* does not cover"):
-        plots.lnad_settings(folder, "tt")
+        lnad_plots.lnad_settings(folder, "tt")
 
 
 def test_a_schematic_run_fails(tmp_path, sp_runs, noise_run, tone_run):
     spec = runs(tmp_path, sp_runs, noise_run, tone_run)
     cells(spec / "noise" / "ss_cold", "Schematic of lnad_input, lnad_bias")
     with pytest.raises(ValueError, match="noise at ss_cold: .*not a run on the extracted core"):
-        plots.read_lnad(spec, config(tmp_path))
+        lnad_plots.read_lnad(spec, config(tmp_path))
 
 
 def test_noise_sweep_reads_the_differential_output(noise_run):
     # the 6 dB pad a side reads 6 dB from the 100 ohm differential source at 290 K
-    options = plots.noise_options(ROOT / "signoff" / "lnad.toml")
+    options = lnad_plots.noise_options(ROOT / "signoff" / "lnad.toml")
     assert options == {"output": "vd", "resistance": 100}
-    found = plots.lnad_noise(noise_run, "tt", **options)
+    found = lnad_plots.lnad_noise(noise_run, "tt", **options)
     assert len(found.nf_frequency) == 11
     assert found.nf_db == pytest.approx(numpy.full(11, 6.0), abs=0.01)
     # taken as a 50 ohm source it would read about 8.43 dB
-    single = plots.lnad_noise(noise_run, "tt", "vd", 50)
+    single = lnad_plots.lnad_noise(noise_run, "tt", "vd", 50)
     assert single.nf_db == pytest.approx(numpy.full(11, 10 * numpy.log10(1 + 2 * (10 ** 0.6 - 1))),
                                          abs=0.01)
     with pytest.raises(RawError, match="v\\(port2\\)"):
-        plots.lnad_noise(noise_run, "tt", "v(port2)", 100)
+        lnad_plots.lnad_noise(noise_run, "tt", "v(port2)", 100)
 
 
 def test_tone_fit_is_the_differential_one(tmp_path, tone_run):
-    steps = plots.ladder(config(tmp_path), "tone_high", differential=True)
-    found = plots.lnad_tone(tone_run, "tt", steps)
+    steps = plot_common.ladder(config(tmp_path), "tone_high", differential=True)
+    found = lnad_plots.lnad_tone(tone_run, "tt", steps)
     # the case deck's cubic: IIP3 -5 dBm available from 100 ohm, a1 = 2
     assert found.fit["iip3_dbm"] == pytest.approx(-5, abs=0.05)
     assert found.fit["a1_db"] == pytest.approx(20 * numpy.log10(4), abs=0.01)
@@ -360,9 +360,9 @@ def test_tone_fit_is_the_differential_one(tmp_path, tone_run):
 
 def test_tone_bench_must_be_differential():
     with pytest.raises(ValueError, match="unparsed tone_high post line"):
-        plots.ladder(ROOT / "signoff" / "lnad.toml", "tone_high")
+        plot_common.ladder(ROOT / "signoff" / "lnad.toml", "tone_high")
     with pytest.raises(ValueError, match="no --differential"):
-        plots.ladder(ROOT / "signoff" / "lna.toml", "tone", differential=True)
+        plot_common.ladder(ROOT / "signoff" / "lna.toml", "tone", differential=True)
 
 
 def test_tone_ladder_leaves_out_the_cascade_option(tmp_path):
@@ -373,9 +373,9 @@ def test_tone_ladder_leaves_out_the_cascade_option(tmp_path):
     assert count == 1
     path = tmp_path / "lna.toml"
     path.write_text(text)
-    assert set(plots.ladder(path)) == {"f0", "t0", "steps", "cycles", "settle"}
+    assert set(plot_common.ladder(path)) == {"f0", "t0", "steps", "cycles", "settle"}
     with pytest.raises(ValueError, match="no --differential"):
-        plots.ladder(path, differential=True)
+        plot_common.ladder(path, differential=True)
 
 
 def post_load(folder):
@@ -394,11 +394,11 @@ def test_lna_tone_plot_shows_tt_and_the_corner_of_the_lowest_iip3(tmp_path_facto
         plot = post_load(folder)
         corners.append(SimpleNamespace(name=corner, **dict(zip(
             ("powers_dbm", "output_dbm", "fit"),
-            plots.stepped_tone(plot.vector("time"), plot.vector("v(emf)"),
+            plot_common.stepped_tone(plot.vector("time"), plot.vector("v(emf)"),
                                plot.vector("v(port2)"), steps)))))
     assert [corner.fit["iip3_dbm"] for corner in corners] == \
         pytest.approx(list(values.values()), abs=0.05)
-    drawing = plots.draw_tone(corners, "test", F0)
+    drawing = lna_plots.draw_tone(corners, "test", F0)
     assert drawing.get_suptitle() == "Stepped single tone at 2.44 GHz, tt and ss_cold " \
                                      "(lowest IIP3)"
     # the corners' legend names the two, each with its fit
@@ -410,11 +410,11 @@ def test_lna_tone_plot_shows_tt_and_the_corner_of_the_lowest_iip3(tmp_path_facto
 
 
 def test_step_changes_read_current_output_and_gain(tmp_path):
-    timing = plots.mode_timing(ROOT / "signoff" / "lnad.toml")
-    tones = plots.step_tones(ROOT / "signoff" / "lnad.toml")
+    timing = mode_plot.mode_timing(ROOT / "signoff" / "lnad.toml")
+    tones = lnad_plots.step_tones(ROOT / "signoff" / "lnad.toml")
     assert tones == {"f0": F0, "delay": TONE[0], "length": TONE[1]}
     step_raw(tmp_path / "step.raw")
-    changes = plots.lnad_changes(tmp_path, timing, tones)
+    changes = lnad_plots.lnad_changes(tmp_path, timing, tones)
     assert len(changes) == 2
     for change, ratio in zip(changes, RATIOS):
         assert change.gain_db == pytest.approx(20 * numpy.log10(2 * ratio), abs=1e-3)
@@ -429,16 +429,16 @@ def test_step_changes_read_current_output_and_gain(tmp_path):
 
 def test_step_without_the_output_fails(tmp_path):
     step_raw(tmp_path / "step.raw", names=("time", "im1", "itank", "v(emfp)", "v(emfn)"))
-    timing = plots.mode_timing(ROOT / "signoff" / "lnad.toml")
+    timing = mode_plot.mode_timing(ROOT / "signoff" / "lnad.toml")
     with pytest.raises(RawError, match="v\\(port3\\)"):
-        plots.lnad_changes(tmp_path, timing, plots.step_tones(ROOT / "signoff" / "lnad.toml"))
+        lnad_plots.lnad_changes(tmp_path, timing, lnad_plots.step_tones(ROOT / "signoff" / "lnad.toml"))
 
 
 def test_step_run_shorter_than_the_hold_fails(tmp_path):
     step_raw(tmp_path / "step.raw", stop=3.5e-6)
-    timing = plots.mode_timing(ROOT / "signoff" / "lnad.toml")
+    timing = mode_plot.mode_timing(ROOT / "signoff" / "lnad.toml")
     with pytest.raises(ValueError, match="outside the transient"):
-        plots.lnad_changes(tmp_path, timing, plots.step_tones(ROOT / "signoff" / "lnad.toml"))
+        lnad_plots.lnad_changes(tmp_path, timing, lnad_plots.step_tones(ROOT / "signoff" / "lnad.toml"))
 
 
 def test_draws_the_five_plots(tmp_path, sp_runs, noise_run, tone_run):
@@ -447,7 +447,7 @@ def test_draws_the_five_plots(tmp_path, sp_runs, noise_run, tone_run):
     out = tmp_path / "out"
     result = lnad(spec, out, config(tmp_path))
     assert result.returncode == 0, result.stderr
-    assert result.stdout.split() == [str(out / name) for name in plots.LNAD_FILES]
-    for name in plots.LNAD_FILES:
+    assert result.stdout.split() == [str(out / name) for name in lnad_plots.LNAD_FILES]
+    for name in lnad_plots.LNAD_FILES:
         assert (out / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    assert sorted(path.name for path in out.iterdir()) == sorted(plots.LNAD_FILES)
+    assert sorted(path.name for path in out.iterdir()) == sorted(lnad_plots.LNAD_FILES)

@@ -1,7 +1,7 @@
 import numpy
 import pytest
 
-from kelvane import plots
+from kelvane import mode_plot
 from kelvane.rawfile import RawError
 from spice import ROOT, failed, post, write_raw
 
@@ -30,12 +30,12 @@ def mode_change(folder, before, after):
 
 
 def test_timing_from_lnad_config():
-    timing = plots.mode_timing(ROOT / "signoff" / "lnad.toml")
+    timing = mode_plot.mode_timing(ROOT / "signoff" / "lnad.toml")
     assert timing == {"steps": STEPS, "hold": HOLD, "final": FINAL, "dip": 0.8}
 
 
 def test_windows_cut_around_each_change(tmp_path):
-    windows = plots.mode_windows(step_raw(tmp_path / "step.raw"), STEPS, HOLD, FINAL)
+    windows = mode_plot.mode_windows(step_raw(tmp_path / "step.raw"), STEPS, HOLD, FINAL)
     assert len(windows) == 2
     for window in windows:
         assert window.time_ns[0] == pytest.approx(-20)
@@ -49,7 +49,7 @@ def test_windows_cut_around_each_change(tmp_path):
 def test_missing_vector_fails(tmp_path):
     path = step_raw(tmp_path / "step.raw", names=("time", "itank"))
     with pytest.raises(RawError, match="im1"):
-        plots.mode_windows(path, STEPS, HOLD, FINAL)
+        mode_plot.mode_windows(path, STEPS, HOLD, FINAL)
     result = mode_change(tmp_path, step_raw(tmp_path / "good.raw"), path)
     assert failed(result)
     assert "im1" in result.stderr
@@ -66,7 +66,7 @@ def test_window_outside_run_fails(tmp_path):
     # the run ends 100 ns after the second change, inside its 300 ns window
     path = step_raw(tmp_path / "step.raw", stop=STEPS[1] + 100e-9)
     with pytest.raises(ValueError, match="outside the transient"):
-        plots.mode_windows(path, STEPS, 0.5e-6, FINAL)
+        mode_plot.mode_windows(path, STEPS, 0.5e-6, FINAL)
     result = mode_change(tmp_path, path, step_raw(tmp_path / "good.raw"))
     assert failed(result)
     assert "outside the transient" in result.stderr

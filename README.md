@@ -347,7 +347,7 @@ before and after.
 | model/ | lna_model.sv and lnad_model.sv, the real-number SystemVerilog models, each with its two-tone bench and its self-checking bench |
 | layout/ | draw.py, the drawing primitives; lna_core.py and lnad_core.py, the klayout.db scripts that draw the cores, lnad_core's half (lnad_half.py) and tank (lnad_tank.py); core_png.py, the pictures |
 | benches/ | ngspice decks: sp, noise, tone, func, twotone, the shared fixture, the model bench's block decks model_*, the block benches blk_* (blk_trim the gain code's steps), the crossings configuration, and Kelvane-D's decks lnad_* on their own fixture, its model bench's block decks lnad_model_* among them |
-| kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model benches (kelvane.model, kelvane.lnad_model), the datasheet plots (kelvane.plots), mixed-mode S-parameters and gain steps (kelvane.mixedmode, kelvane.lnad_sp), the step bench's settling (kelvane.step), the stage bench (kelvane.stage) and the Touchstone files (kelvane.touchstone) |
+| kelvane/ | measurement code (numpy, scikit-rf): raw files, S-parameters, K, the tone fit, NF, two tones, corners, the model benches (kelvane.model, kelvane.lnad_model), the datasheet plots (kelvane.plots, which runs lna's curves in kelvane.lna_plots, Kelvane-D's in kelvane.lnad_plots and the mode change in kelvane.mode_plot, on the axes and run readers of kelvane.plot_common), mixed-mode S-parameters and gain steps (kelvane.mixedmode, kelvane.lnad_sp), the step bench's settling (kelvane.step), the stage bench (kelvane.stage) and the Touchstone files (kelvane.touchstone) |
 | tests/ | pytest tests; tests/cases/ holds the decks they run, tests/faults/ the planted slips |
 | signoff/ | the sign-off configurations (lna.toml, lna_core.toml, lnad.toml, lnad_core.toml), the locked limits and the pending list |
 | doc/ | datasheet, design notes, design review table (design_review.rst) |
