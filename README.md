@@ -323,6 +323,7 @@ say otherwise):
 | pinned to two cores, on 53ffb96, with the gain code; other runs on the remaining six cores for its first 35 minutes | 101.3 min | 156 s | 1536 s | 571 s | 3586 s | 67 s |
 | eight cores, on 6e987bf, with the gain code | 43.2 min | 143 s | 630 s | 345 s | 1295 s | 49 s |
 | eight cores, on ff8a66d, with the 10 ohm stopper, the model slip and Kelvane-D's tones once a corner (287 tests) | 64.9 min | 340 s | 1074 s | 646 s | 1532 s | 71 s |
+| eight cores, on 0f7af62, with the plotting split (287 tests) | 60.0 min | 308 s | 976 s | 608 s | 1420 s | 72 s |
 
 (`taskset -c 0,1 bash .ci/run`, so signoff runs two workers.) **The two-core time is open**, and
 stands in signoff/pending. The run on 53ffb96 was over the 90-minute target; a second run on
