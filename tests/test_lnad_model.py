@@ -1,8 +1,9 @@
 import numpy
 import pytest
 
-from kelvane import lnad_model, model
-from spice import CASES
+from kelvane import lnad_model, model, rawfile, tone
+from spice import CASES, figures, post, simulate
+from test_tone import CYCLES, F0, SETTLE, STEPS, T0, arguments
 
 
 class Plot:
@@ -122,10 +123,7 @@ def test_the_written_file_runs_in_the_models_two_tone_bench(tmp_path):
 
 def test_whole_circuit_tone_reads_as_the_tone_bench_reads_it(tmp_path):
     # the model bench's whole-circuit tones give the linearity rows' figures: its fit of a
-    # differential ladder must print what kelvane.tone --differential prints for it, to its printed digits
-    from kelvane import rawfile, tone
-    from spice import figures, post, simulate
-    from test_tone import CYCLES, F0, SETTLE, STEPS, T0, arguments
+    # differential ladder must print what kelvane.tone --differential prints, to its digits
     folder = simulate((CASES / "tone_differential.sp").read_text(), tmp_path)
     plot = rawfile.find(rawfile.read(folder / "tone.raw"), "time")
     result = lnad_model.tone_fit(plot, (F0, T0, STEPS, CYCLES, SETTLE), fit=tone.fit)
