@@ -482,3 +482,10 @@ tt, started at 13:56 UTC on 2026-12-26 on 53ffb96 (SIGNOFF PASS), unless the row
        against the GDS before each change: no difference; ``signoff run`` on lnad.toml and
        lnad_core.toml in ``.ci/run``
      - met
+   * - GT-6
+     - a held code's S21 falls below 8 dB as supply or temperature moves; the figures hold under
+       the fixture's supply feed
+     - datasheet
+     - the datasheet states both, and the 0.05 dB reading bound
+     - datasheet: Gain calibration, Operating conditions
+     - met

@@ -56,8 +56,8 @@ Figures from the extracted core (Magic, capacitance only) between the off-core c
 whole run, four corners and 16 mismatch samples at tt, and the planted slips; SIGNOFF PASS). Before
 every RF bench the bench fixture trims the bank code at gain code 0 and then the gain code: the
 largest code whose S21 across the band stays at least 8.05 dB (doc/design-notes.md, Gain trim).
-The radio does the same at power-up and whenever its temperature or supply reading moves (see the
-datasheet, Gain calibration). The model rows compare the real-number model, built from the
+The radio does the same at power-up and on every change of its temperature or supply reading (see
+the datasheet, Gain calibration). The model rows compare the real-number model, built from the
 schematic blocks, with the extracted circuit.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | worst |

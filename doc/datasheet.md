@@ -3,8 +3,8 @@
 Kelvane is a single-ended 2.4 GHz low-noise amplifier for the receive path of a Bluetooth radio
 on SKY130. It takes a 50 ohm antenna port and drives the mixer input (150 fF) beside a 50 ohm
 test port. The gain is centred by a two-bit capacitor bank and held inside the system budget's
-window by a five-bit gain calibration code, both set by the radio at power-up and when its
-temperature or supply reading moves.
+window by a five-bit gain calibration code, both set by the radio at power-up and on every
+change of its temperature or supply reading.
 Its differential variant with a four-setting gain step, Kelvane-D (lnad), has its own section
 at the end.
 
@@ -39,6 +39,7 @@ wiring of its own nets). The worst column is picked by kelvane.corners.
 | reference current into IREF | 390 uA |
 | band | 2.400 to 2.4835 GHz |
 | off-core coils | Lg 7.3 nH, Ls 0.56 nH (with 20 pH of on-chip route, 0.58 nH), Ld 1.2 nH, Q of 10 at 2.4 GHz |
+| supply feed behind the figures | 1 ohm and 1 nH from the supply source to VDD |
 | core area | 180.0 x 309.2 um = 55656 um2 (drawn, with its VSS ring; not binding) |
 
 ## Characterised figures
@@ -95,16 +96,17 @@ extracted core, and names that run under its title.
 The stepped-tone plot shows tt beside the corner of the lowest IIP3 (ss_cold), where the
 linearity rows are decided: the output fundamental at each step, the fitted small-signal line and
 the third-order line from the fit's a3, their intercept, and the input 1 dB point. Rollett K
-is lowest near 0.65 GHz, below the band, where the drain tank and the gate network are both far
-from resonance.
+is lowest near 0.65 GHz, below the band, where the 1 nH of the supply feed resonates with the
+core's 45 pF of decoupling, so the minimum moves with the package's supply feed.
 
 ## S-parameter files
 
 `make touchstone` writes the S-parameters of the last `signoff run signoff/lna.toml` into
 build/touchstone/, one two-port file a corner (lna_CORNER.s2p, 10 MHz to 10 GHz, 50 ohm, at the
 corner's trimmed bank and gain codes, which the file's comment names), for the radio's system simulation.
-They are written from the same port runs as the sp bench's figures and are not committed. Where
-a `signoff run signoff/lnad.toml` exists the target also writes Kelvane-D's single-ended
+lna's files include the supply feed of Operating conditions (1 ohm and 1 nH from the supply
+source to VDD). They are written from the same port runs as the sp bench's figures and are not
+committed. Where a `signoff run signoff/lnad.toml` exists the target also writes Kelvane-D's single-ended
 four-ports, lnad_CORNER_gN.s4p for each gain setting N, with the port order RF_INP, RF_INN,
 RF_OUTP, RF_OUTN in the comment.
 
@@ -161,13 +163,20 @@ across the band. Untrimmed, the gain spans 9.5 to 13.6 dB at 2.44 GHz over the c
 one die's gain moves 0.8 dB with supply alone (ss devices at -40 C with high passives read
 11.56-11.74 dB at 1.62 V and 12.38 dB at 1.98 V untrimmed, in a run with the earlier 105 ohm gate
 stopper). A code set once at test therefore cannot hold the
-window: **the radio sets the gain code at power-up and again whenever its temperature or supply
-reading moves**, after the bank code, as the benches do at every corner, crossing and mismatch
-sample:
+window: **the radio sets the gain code at power-up and again on every change of its temperature
+or supply reading**. The trim leaves S21 as little as 0.08 dB above 8 dB, and a held code's gain
+moves with supply (0.8 dB across the supply range on one die) and with temperature, so a code
+holds the 8 dB row only at the supply and temperature at which it was set: the radio sets it
+again on every change that its readings resolve. It sets the gain code after the bank code, as
+the benches do at every corner, crossing and mismatch sample:
 
 1. with T4..T0 at 0, the bank code B1 B0 of the highest S21 at 2.44 GHz;
 2. then the largest gain code k whose S21 across 2.400-2.4835 GHz stays at least 8.05 dB (8 dB
    and a 0.05 dB guard for the transient's gain against S21); where code 0 misses it, code 0.
+
+The procedure assumes that the radio reads S21 across the band to within the 0.05 dB guard; a
+larger reading error can put S21 below 8 dB or, added to the bound, the gain above the cascade's
+8.6 dB.
 
 Code k steers k of M2's 50 units to VDD, S21 by about 20 log((50-k)/50), 0.18 dB a step at
 code 0 and 0.30 dB at code 20, monotonic by construction. The codes the benches chose, and the
