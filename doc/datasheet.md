@@ -104,8 +104,7 @@ core's 45 pF of decoupling, so the minimum moves with the package's supply feed.
 `make touchstone` writes the S-parameters of the last `signoff run signoff/lna.toml` into
 build/touchstone/, one two-port file a corner (lna_CORNER.s2p, 10 MHz to 10 GHz, 50 ohm, at the
 corner's trimmed bank and gain codes, which the file's comment names), for the radio's system simulation.
-lna's files include the supply feed of Operating conditions (1 ohm and 1 nH from the supply
-source to VDD). They are written from the same port runs as the sp bench's figures and are not
+lna's files include the supply feed of Operating conditions. They are written from the same port runs as the sp bench's figures and are not
 committed. Where a `signoff run signoff/lnad.toml` exists the target also writes Kelvane-D's single-ended
 four-ports, lnad_CORNER_gN.s4p for each gain setting N, with the port order RF_INP, RF_INN,
 RF_OUTP, RF_OUTN in the comment.
@@ -164,11 +163,10 @@ one die's gain moves 0.8 dB with supply alone (ss devices at -40 C with high pas
 11.56-11.74 dB at 1.62 V and 12.38 dB at 1.98 V untrimmed, in a run with the earlier 105 ohm gate
 stopper). A code set once at test therefore cannot hold the
 window: **the radio sets the gain code at power-up and again on every change of its temperature
-or supply reading**. The trim leaves S21 as little as 0.08 dB above 8 dB, and a held code's gain
-moves with supply (0.8 dB across the supply range on one die) and with temperature, so a code
-holds the 8 dB row only at the supply and temperature at which it was set: the radio sets it
-again on every change that its readings resolve. It sets the gain code after the bank code, as
-the benches do at every corner, crossing and mismatch sample:
+or supply reading**. The trim leaves S21 as little as 0.08 dB above
+8 dB, and a held code's gain moves with supply (the 0.8 dB above) and with temperature, so a code
+holds the 8 dB row only at the supply and temperature at which it was set. The radio sets the
+gain code after the bank code, as the benches do at every corner, crossing and mismatch sample:
 
 1. with T4..T0 at 0, the bank code B1 B0 of the highest S21 at 2.44 GHz;
 2. then the largest gain code k whose S21 across 2.400-2.4835 GHz stays at least 8.05 dB (8 dB
